@@ -1,0 +1,20 @@
+* moucam core: sense amplifier, reset, hold stage and bits 0 to 3
+
+.subckt moucam_core MLRST SEARCH_EN MM ML SML WL RWL
++ BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SL0 SL1 SL2 SL3 SLB0 SLB1 SLB2 SLB3
++ RBL0 RBL1 RBL2 RBL3 VDD VSS
+
+XRESET MLRST SEARCH_EN sen ML SML kp sp VDD VSS moucam_mlreset
+XSENSE sen ML SML kp sp mismatch VDD VSS moucam_dmlsa
+XHOLD mismatch sp MM VDD VSS moucam_mmbuf
+
+XB0 BL0 BLB0 WL SL0 SLB0 ML SML RWL RBL0 VDD VSS moucam_cell
+XB1 BL1 BLB1 WL SL1 SLB1 ML SML RWL RBL1 VDD VSS moucam_cell
+XB2 BL2 BLB2 WL SL2 SLB2 ML SML RWL RBL2 VDD VSS moucam_cell
+XB3 BL3 BLB3 WL SL3 SLB3 ML SML RWL RBL3 VDD VSS moucam_cell
+
+* estimated ML and SML wire, 1.0 fF a bit, until the core is drawn
+CML ML VSS 4f
+CSML SML VSS 4f
+
+.ends moucam_core
