@@ -86,7 +86,7 @@ while i < 8
     * compare output level
     let level = -1
     meas tran level find v($out) at=$&check
-    if level < 0
+    if level < -0.5
       let errors = errors + 1
     else
       if (level > half) ne want

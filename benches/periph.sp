@@ -178,8 +178,8 @@ foreach word 0 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * driven bitline low level, worse of the two writes
-meas tran blb_min min v(blb) from=13n to=16.2n
-meas tran bl_min min v(bl) from=23n to=26.2n
+meas tran blb_min min v(blb) from=13n to=15.95n
+meas tran bl_min min v(bl) from=23n to=25.95n
 let bl_low_mv = 1000 * max(blb_min, bl_min)
 
 * read 1 from word 0 and 0 from word 1
