@@ -11,7 +11,7 @@ XDIP db D VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.
 XDIN db D VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * pull BL low for a 0
-XWBE BL WE nbl VSS sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=0.38u pd=2.28u  $ stack far stronger than the cell pull-up at sf_cold
+XWBE BL WE nbl VSS sg13_lv_nmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=0.38u pd=2.28u  $ twice the narrowest stack that writes at sf_cold
 XWBD nbl db VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.152p ps=2.28u pd=0.38u
 
 * pull BLB low for a 1
