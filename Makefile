@@ -1,0 +1,57 @@
+# moucam
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/moucam.toml
+JOBS ?= $(shell nproc)
+
+CORNER ?= tt
+TEMP ?=
+VDD ?=
+
+# corner of each process in the configuration
+corner_tt := tt
+corner_ss := ss_cold
+corner_ff := ff_hot
+corner_sf := sf_cold
+corner_fs := fs_cold
+SIM_CORNER := $(or $(corner_$(CORNER)),$(CORNER))
+SIM_AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: all test unit signoff pending sim mc clean
+
+all: encoder
+
+include rtl/encoder.mk
+
+# run the unit tests, the whole sign-off and the open list
+# Each step runs even when an earlier one fails, so a CI log always shows all three.
+test: encoder
+	@status=0; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+unit:
+	@echo "unit tests"
+	$(PYTHON) -m unittest discover -s tests -v
+
+signoff: encoder
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+pending:
+	@echo "open items (signoff/pending)"
+	@cat signoff/pending
+
+# write, read and search the whole macro at one process, supply and temperature
+sim: encoder
+	$(SIGNOFF) sim $(CONFIG) macro --corner $(SIM_CORNER) --samples 0 $(SIM_AT) -j $(JOBS)
+
+# fixed-seed mismatch on the sense amplifier and cell benches
+mc: encoder
+	$(SIGNOFF) sim $(CONFIG) core --corner ss_cold $(if $(VDD),--at vdd=$(VDD)) -j $(JOBS)
+	$(SIGNOFF) sim $(CONFIG) cell_write --corner ss_cold,sf_cold $(if $(VDD),--at vdd=$(VDD)) -j $(JOBS)
+
+clean:
+	rm -rf build
