@@ -1,0 +1,499 @@
+moucam start-up with the sense latch set wrong
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include build/moucam_encoder.sp
+.include cells/moucam_core.sp
+.include cells/moucam_word.sp
+
+.param tramp=1u
+.param c0={tramp+10n} c1={c0+10n} c2={c0+20n} c3={c0+30n} c4={c0+40n} c5={c0+50n} c6={c0+60n} c7={c0+70n}
+.csparam vddc={vdd}
+.csparam cycle0={c0}
+
+.subckt benchbuf A Y VDD VSS
+XP1 n A VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XN1 n A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP2 Y n VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.1u pd=3.1u
+XN2 Y n VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends benchbuf
+
+* ramp every supply from 0 V in 1 us, the word on its own
+* A supply switch or regulator comes up in microseconds or more. A ramp slower than
+* 1 us costs CPU time and changes nothing that is judged, since the latch state that
+* the ramp leaves is forced and measured before the first cycle. Inputs that are high
+* at power-up follow the ramp through rail.
+VWORD vword 0 PWL(0 0 {tramp} {vdd})
+VDRV vdrv 0 PWL(0 0 {tramp} {vdd})
+VENC venc 0 PWL(0 0 {tramp} {vdd})
+VRAIL rail 0 PWL(0 0 {tramp} {vdd})
+
+* write the complement, then 5A3C, with MLRST held low
+VPRE pre_in 0 PWL(0 0 {c0+2.46n} 0 {c0+2.54n} {vdd} {c1+0.76n} {vdd} {c1+0.84n} 0
++ {c1+2.46n} 0 {c1+2.54n} {vdd} {c2+0.76n} {vdd} {c2+0.84n} 0)
+VWE we_in 0 PWL(0 0 {c0+2.96n} 0 {c0+3.04n} {vdd} {c0+5.96n} {vdd} {c0+6.04n} 0
++ {c1+2.96n} 0 {c1+3.04n} {vdd} {c1+5.96n} {vdd} {c1+6.04n} 0)
+VDRISE d_rise 0 PWL(0 0 {c1-0.04n} 0 {c1+0.04n} {vdd})
+VDFALL d_fall 0 PWL(0 0 {tramp} {vdd} {c1-0.04n} {vdd} {c1+0.04n} 0)
+XBPRE pre_in pre_n vdrv 0 benchbuf
+XBWE we_in we vdrv 0 benchbuf
+XBWL we_in wl vdrv 0 benchbuf
+XBRWL 0 rwl vdrv 0 benchbuf
+CWL wl 0 16f
+
+* raise SEARCH_EN with no reset, then hold it through an 11.7 ns MLRST pulse
+* SEARCH_EN stays high when MLRST falls, so a search of DA3C starts at once. The
+* cycles after it are normal: a match on 5A3C, then a mismatch at bit 15.
+VEN en_in 0 PWL(0 0 {c2+2.96n} 0 {c2+3.04n} {vdd} {c5+0.46n} {vdd} {c5+0.54n} 0
++ {c5+2.96n} 0 {c5+3.04n} {vdd} {c6+0.46n} {vdd} {c6+0.54n} 0
++ {c6+2.96n} 0 {c6+3.04n} {vdd} {c7+0.46n} {vdd} {c7+0.54n} 0)
+VRST rst_in 0 PWL(0 0 {c3+0.76n} 0 {c3+0.84n} {vdd} {c4+2.46n} {vdd} {c4+2.54n} 0
++ {c5+0.76n} 0 {c5+0.84n} {vdd} {c5+2.46n} {vdd} {c5+2.54n} 0
++ {c6+0.76n} 0 {c6+0.84n} {vdd} {c6+2.46n} {vdd} {c6+2.54n} 0
++ {c7+0.76n} 0 {c7+0.84n} {vdd} {c7+2.46n} {vdd} {c7+2.54n} 0)
+XBEN en_in search_en vdrv 0 benchbuf
+XBRST rst_in mlrst vdrv 0 benchbuf
+CEN search_en 0 12.8f
+CRST mlrst 0 12.8f
+
+* key DA3C until c5, 5A3C in c5, DA3C in c6
+VSD15 sd15_in 0 PWL(0 0 {tramp} {vdd} {c5-0.04n} {vdd} {c5+0.04n} 0 {c6-0.04n} 0 {c6+0.04n} {vdd})
+
+* search-line drivers and lines
+XBSD0 0 sd0 vdrv 0 benchbuf
+XSL0 sd0 sl0 slb0 vdrv 0 moucam_sldrv
+CSL0 sl0 0 25.6f
+CSLB0 slb0 0 25.6f
+XBSD1 0 sd1 vdrv 0 benchbuf
+XSL1 sd1 sl1 slb1 vdrv 0 moucam_sldrv
+CSL1 sl1 0 25.6f
+CSLB1 slb1 0 25.6f
+XBSD2 rail sd2 vdrv 0 benchbuf
+XSL2 sd2 sl2 slb2 vdrv 0 moucam_sldrv
+CSL2 sl2 0 25.6f
+CSLB2 slb2 0 25.6f
+XBSD3 rail sd3 vdrv 0 benchbuf
+XSL3 sd3 sl3 slb3 vdrv 0 moucam_sldrv
+CSL3 sl3 0 25.6f
+CSLB3 slb3 0 25.6f
+XBSD4 rail sd4 vdrv 0 benchbuf
+XSL4 sd4 sl4 slb4 vdrv 0 moucam_sldrv
+CSL4 sl4 0 25.6f
+CSLB4 slb4 0 25.6f
+XBSD5 rail sd5 vdrv 0 benchbuf
+XSL5 sd5 sl5 slb5 vdrv 0 moucam_sldrv
+CSL5 sl5 0 25.6f
+CSLB5 slb5 0 25.6f
+XBSD6 0 sd6 vdrv 0 benchbuf
+XSL6 sd6 sl6 slb6 vdrv 0 moucam_sldrv
+CSL6 sl6 0 25.6f
+CSLB6 slb6 0 25.6f
+XBSD7 0 sd7 vdrv 0 benchbuf
+XSL7 sd7 sl7 slb7 vdrv 0 moucam_sldrv
+CSL7 sl7 0 25.6f
+CSLB7 slb7 0 25.6f
+XBSD8 0 sd8 vdrv 0 benchbuf
+XSL8 sd8 sl8 slb8 vdrv 0 moucam_sldrv
+CSL8 sl8 0 25.6f
+CSLB8 slb8 0 25.6f
+XBSD9 rail sd9 vdrv 0 benchbuf
+XSL9 sd9 sl9 slb9 vdrv 0 moucam_sldrv
+CSL9 sl9 0 25.6f
+CSLB9 slb9 0 25.6f
+XBSD10 0 sd10 vdrv 0 benchbuf
+XSL10 sd10 sl10 slb10 vdrv 0 moucam_sldrv
+CSL10 sl10 0 25.6f
+CSLB10 slb10 0 25.6f
+XBSD11 rail sd11 vdrv 0 benchbuf
+XSL11 sd11 sl11 slb11 vdrv 0 moucam_sldrv
+CSL11 sl11 0 25.6f
+CSLB11 slb11 0 25.6f
+XBSD12 rail sd12 vdrv 0 benchbuf
+XSL12 sd12 sl12 slb12 vdrv 0 moucam_sldrv
+CSL12 sl12 0 25.6f
+CSLB12 slb12 0 25.6f
+XBSD13 0 sd13 vdrv 0 benchbuf
+XSL13 sd13 sl13 slb13 vdrv 0 moucam_sldrv
+CSL13 sl13 0 25.6f
+CSLB13 slb13 0 25.6f
+XBSD14 rail sd14 vdrv 0 benchbuf
+XSL14 sd14 sl14 slb14 vdrv 0 moucam_sldrv
+CSL14 sl14 0 25.6f
+CSLB14 slb14 0 25.6f
+XBSD15 sd15_in sd15 vdrv 0 benchbuf
+XSL15 sd15 sl15 slb15 vdrv 0 moucam_sldrv
+CSL15 sl15 0 25.6f
+CSLB15 slb15 0 25.6f
+
+* write drivers, read senses and column wire
+XBD0 d_fall d0 vdrv 0 benchbuf
+XWR0 d0 we pre_n bl0 blb0 vdrv 0 moucam_wrdrv
+XRD0 pre_n rbl0 q0 vdrv 0 moucam_rdsense
+CBL0 bl0 0 12.8f
+CBLB0 blb0 0 12.8f
+CRBL0 rbl0 0 12.8f
+CQ0 q0 0 5f
+XBD1 d_fall d1 vdrv 0 benchbuf
+XWR1 d1 we pre_n bl1 blb1 vdrv 0 moucam_wrdrv
+XRD1 pre_n rbl1 q1 vdrv 0 moucam_rdsense
+CBL1 bl1 0 12.8f
+CBLB1 blb1 0 12.8f
+CRBL1 rbl1 0 12.8f
+CQ1 q1 0 5f
+XBD2 d_rise d2 vdrv 0 benchbuf
+XWR2 d2 we pre_n bl2 blb2 vdrv 0 moucam_wrdrv
+XRD2 pre_n rbl2 q2 vdrv 0 moucam_rdsense
+CBL2 bl2 0 12.8f
+CBLB2 blb2 0 12.8f
+CRBL2 rbl2 0 12.8f
+CQ2 q2 0 5f
+XBD3 d_rise d3 vdrv 0 benchbuf
+XWR3 d3 we pre_n bl3 blb3 vdrv 0 moucam_wrdrv
+XRD3 pre_n rbl3 q3 vdrv 0 moucam_rdsense
+CBL3 bl3 0 12.8f
+CBLB3 blb3 0 12.8f
+CRBL3 rbl3 0 12.8f
+CQ3 q3 0 5f
+XBD4 d_rise d4 vdrv 0 benchbuf
+XWR4 d4 we pre_n bl4 blb4 vdrv 0 moucam_wrdrv
+XRD4 pre_n rbl4 q4 vdrv 0 moucam_rdsense
+CBL4 bl4 0 12.8f
+CBLB4 blb4 0 12.8f
+CRBL4 rbl4 0 12.8f
+CQ4 q4 0 5f
+XBD5 d_rise d5 vdrv 0 benchbuf
+XWR5 d5 we pre_n bl5 blb5 vdrv 0 moucam_wrdrv
+XRD5 pre_n rbl5 q5 vdrv 0 moucam_rdsense
+CBL5 bl5 0 12.8f
+CBLB5 blb5 0 12.8f
+CRBL5 rbl5 0 12.8f
+CQ5 q5 0 5f
+XBD6 d_fall d6 vdrv 0 benchbuf
+XWR6 d6 we pre_n bl6 blb6 vdrv 0 moucam_wrdrv
+XRD6 pre_n rbl6 q6 vdrv 0 moucam_rdsense
+CBL6 bl6 0 12.8f
+CBLB6 blb6 0 12.8f
+CRBL6 rbl6 0 12.8f
+CQ6 q6 0 5f
+XBD7 d_fall d7 vdrv 0 benchbuf
+XWR7 d7 we pre_n bl7 blb7 vdrv 0 moucam_wrdrv
+XRD7 pre_n rbl7 q7 vdrv 0 moucam_rdsense
+CBL7 bl7 0 12.8f
+CBLB7 blb7 0 12.8f
+CRBL7 rbl7 0 12.8f
+CQ7 q7 0 5f
+XBD8 d_fall d8 vdrv 0 benchbuf
+XWR8 d8 we pre_n bl8 blb8 vdrv 0 moucam_wrdrv
+XRD8 pre_n rbl8 q8 vdrv 0 moucam_rdsense
+CBL8 bl8 0 12.8f
+CBLB8 blb8 0 12.8f
+CRBL8 rbl8 0 12.8f
+CQ8 q8 0 5f
+XBD9 d_rise d9 vdrv 0 benchbuf
+XWR9 d9 we pre_n bl9 blb9 vdrv 0 moucam_wrdrv
+XRD9 pre_n rbl9 q9 vdrv 0 moucam_rdsense
+CBL9 bl9 0 12.8f
+CBLB9 blb9 0 12.8f
+CRBL9 rbl9 0 12.8f
+CQ9 q9 0 5f
+XBD10 d_fall d10 vdrv 0 benchbuf
+XWR10 d10 we pre_n bl10 blb10 vdrv 0 moucam_wrdrv
+XRD10 pre_n rbl10 q10 vdrv 0 moucam_rdsense
+CBL10 bl10 0 12.8f
+CBLB10 blb10 0 12.8f
+CRBL10 rbl10 0 12.8f
+CQ10 q10 0 5f
+XBD11 d_rise d11 vdrv 0 benchbuf
+XWR11 d11 we pre_n bl11 blb11 vdrv 0 moucam_wrdrv
+XRD11 pre_n rbl11 q11 vdrv 0 moucam_rdsense
+CBL11 bl11 0 12.8f
+CBLB11 blb11 0 12.8f
+CRBL11 rbl11 0 12.8f
+CQ11 q11 0 5f
+XBD12 d_rise d12 vdrv 0 benchbuf
+XWR12 d12 we pre_n bl12 blb12 vdrv 0 moucam_wrdrv
+XRD12 pre_n rbl12 q12 vdrv 0 moucam_rdsense
+CBL12 bl12 0 12.8f
+CBLB12 blb12 0 12.8f
+CRBL12 rbl12 0 12.8f
+CQ12 q12 0 5f
+XBD13 d_fall d13 vdrv 0 benchbuf
+XWR13 d13 we pre_n bl13 blb13 vdrv 0 moucam_wrdrv
+XRD13 pre_n rbl13 q13 vdrv 0 moucam_rdsense
+CBL13 bl13 0 12.8f
+CBLB13 blb13 0 12.8f
+CRBL13 rbl13 0 12.8f
+CQ13 q13 0 5f
+XBD14 d_rise d14 vdrv 0 benchbuf
+XWR14 d14 we pre_n bl14 blb14 vdrv 0 moucam_wrdrv
+XRD14 pre_n rbl14 q14 vdrv 0 moucam_rdsense
+CBL14 bl14 0 12.8f
+CBLB14 blb14 0 12.8f
+CRBL14 rbl14 0 12.8f
+CQ14 q14 0 5f
+XBD15 d_fall d15 vdrv 0 benchbuf
+XWR15 d15 we pre_n bl15 blb15 vdrv 0 moucam_wrdrv
+XRD15 pre_n rbl15 q15 vdrv 0 moucam_rdsense
+CBL15 bl15 0 12.8f
+CBLB15 blb15 0 12.8f
+CRBL15 rbl15 0 12.8f
+CQ15 q15 0 5f
+
+* word under test, at encoder input 8
+XW mlrst search_en mm wl rwl
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
++ slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
++ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
++ vword 0 moucam_word
+
+* MM wire, 0.8 fF a word across the array
+CMM mm 0 12.8f
+
+* encoder, with the other fifteen words mismatching
+VCLK clk_in 0 PULSE(0 {vdd} {c0-0.04n} 80p 80p 4.92n 10n)
+VRSTN rstn_in 0 PWL(0 0 {c0+4.96n} 0 {c0+5.04n} {vdd})
+XBCLK clk_in clk venc 0 benchbuf
+XBRSTN rstn_in rst_n venc 0 benchbuf
+XBENC rstn_in en venc 0 benchbuf
+XBTIE rail mm_other venc 0 benchbuf
+Xencoder clk rst_n en mm_other mm_other mm_other mm_other mm_other mm_other mm_other mm_other
++ mm mm_other mm_other mm_other mm_other mm_other mm_other mm_other
++ addr0 addr1 addr2 addr3 hit multi_hit venc 0 moucam_encoder
+CADDR0 addr0 0 5f
+CADDR1 addr1 0 5f
+CADDR2 addr2 0 5f
+CADDR3 addr3 0 5f
+CHIT hit 0 5f
+CMHIT multi_hit 0 5f
+
+* hold KP low through the ramp, so MISMATCH and MM come up set
+* No .ic can set a high level at a 0 V supply, so a bench device pulls KP low until
+* 5 ns before the first cycle. Its long channel keeps its leakage on KP negligible.
+* If KP loses its name, this device lands on a new floating node instead, and the
+* check of MISMATCH after the ramp fails.
+VUPSET upset_in 0 PWL(0 0 {tramp} {vdd} {c0-5.04n} {vdd} {c0-4.96n} 0)
+XBUPSET upset_in upset vdrv 0 benchbuf
+XUPSET xw.xcore.kp upset 0 0 sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+.control
+set num_threads=1
+save i(vword) v(search_en) v(mlrst) v(mm) v(hit) v(multi_hit) v(addr0) v(addr1) v(addr2) v(addr3)
++ v(xw.xcore.kp) v(xw.xcore.mismatch) v(xw.xcore.sp) v(xw.xcore.sen) v(xw.xcore.xsense.search)
++ v(xw.ml) v(xw.sml)
++ v(xw.xcore.xb0.q) v(xw.xcore.xb1.q) v(xw.xcore.xb2.q) v(xw.xcore.xb3.q)
++ v(xw.xb4.q) v(xw.xb5.q) v(xw.xb6.q) v(xw.xb7.q) v(xw.xb8.q) v(xw.xb9.q)
++ v(xw.xb10.q) v(xw.xb11.q) v(xw.xb12.q) v(xw.xb13.q) v(xw.xb14.q) v(xw.xb15.q)
+let c0 = cycle0
+let tstop = c0 + 73e-9
+echo "startup: ramping the supply and running 8 cycles"
+* cap the step at 1 ns, not the 10 ps output step
+* A 50 ps cap made the ramp alone take six minutes. A 0.1 ns cap gave the same
+* figures within 10 ps and 0.3 uA at tt.
+tran 10p $&tstop 0 1n
+echo "startup: measuring"
+
+let half = vddc/2
+let high = 0.9*vddc
+let low = 0.1*vddc
+let errors = 0
+
+* check that the ramp left the latch wrong
+let t_ramp = c0 - 1e-9
+let ramp_mismatch = -1
+let ramp_kp = 99
+let ramp_sp = 99
+let ramp_mm = -1
+meas tran ramp_mismatch find v(xw.xcore.mismatch) at=$&t_ramp
+meas tran ramp_kp find v(xw.xcore.kp) at=$&t_ramp
+meas tran ramp_sp find v(xw.xcore.sp) at=$&t_ramp
+meas tran ramp_mm find v(mm) at=$&t_ramp
+echo "startup: after the ramp MISMATCH $&ramp_mismatch KP $&ramp_kp SP $&ramp_sp MM $&ramp_mm V"
+if ramp_mismatch < high | ramp_kp > low | ramp_mm < high
+  let errors = errors + 1
+  echo "startup: the ramp did not leave MISMATCH and MM set, so the test cannot run"
+end
+let ramp_mismatch_mv = 1000*ramp_mismatch
+
+* check both writes on every cell
+compose data values 0 0 1 1 1 1 0 0 0 1 0 1 1 0 1 0
+let t_first = c0 + 9.5e-9
+let t_second = c0 + 19.5e-9
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let i = $bit
+  if i < 4
+    set node = xw.xcore.xb{$bit}.q
+  else
+    set node = xw.xb{$bit}.q
+  end
+  let q_first = -1
+  let q_second = -1
+  meas tran q_first find v($node) at=$&t_first
+  meas tran q_second find v($node) at=$&t_second
+  if data[i] > 0.5
+    if q_first > low | q_second < high
+      let errors = errors + 1
+      echo "startup: bit $bit wrote $&q_first then $&q_second V, wanted 0 then 1"
+    end
+  else
+    if q_first < high | q_second > low
+      let errors = errors + 1
+      echo "startup: bit $bit wrote $&q_first then $&q_second V, wanted 1 then 0"
+    end
+  end
+end
+
+* find the overlap of MLRST with SEARCH_EN
+let t_on = -1
+let t_off = -1
+let t_from = c0 + 30e-9
+meas tran t_on when v(mlrst)=$&half rise=1 td=$&t_from
+let t_from = c0 + 40e-9
+meas tran t_off when v(mlrst)=$&half fall=1 td=$&t_from
+let en_low = 0
+meas tran en_low min v(search_en) from=$&t_on to=$&t_off
+if t_on < 0 | t_off < t_on + 10e-9 | en_low < high
+  let errors = errors + 1
+  echo "startup: no overlap of a full cycle (MLRST $&t_on to $&t_off s)"
+end
+
+* hold SEN and SEARCH low and bound the word current in the overlap
+* SEN is high when MLRST rises, so it is judged from 0.5 ns later. SEARCH, which gates
+* the ML charge device against the ML reset device, is judged over the whole overlap.
+let t_settled = t_on + 0.5e-9
+let t_quiet = t_on + 2e-9
+let sen_max = 99
+let search_max = 99
+let i_min = -1
+let i_avg = -1
+meas tran sen_max max v(xw.xcore.sen) from=$&t_settled to=$&t_off
+meas tran search_max max v(xw.xcore.xsense.search) from=$&t_on to=$&t_off
+meas tran i_min min i(vword) from=$&t_on to=$&t_off
+meas tran i_avg avg i(vword) from=$&t_quiet to=$&t_off
+let overlap_sen_mv = 1000*sen_max
+let overlap_search_mv = 1000*search_max
+let overlap_peak_ua = -1e6*i_min
+let overlap_word_ua = -1e6*i_avg
+if sen_max > low | search_max > low
+  let errors = errors + 1
+  echo "startup: SEN reached $&sen_max V and SEARCH $&search_max V in the overlap"
+end
+if overlap_word_ua > 2
+  let errors = errors + 1
+  echo "startup: the word draws $&overlap_word_ua uA in the overlap"
+end
+
+* check the reset state at the end of the overlap
+let t_end = t_off - 0.1e-9
+let end_kp = -1
+let end_mismatch = 99
+let end_sp = 99
+let end_ml = 99
+let end_sml = 99
+meas tran end_kp find v(xw.xcore.kp) at=$&t_end
+meas tran end_mismatch find v(xw.xcore.mismatch) at=$&t_end
+meas tran end_sp find v(xw.xcore.sp) at=$&t_end
+meas tran end_ml find v(xw.ml) at=$&t_end
+meas tran end_sml find v(xw.sml) at=$&t_end
+if end_kp < high | end_mismatch > low | end_sp > low | end_ml > low | end_sml > low
+  let errors = errors + 1
+  echo "startup: overlap left KP $&end_kp MISMATCH $&end_mismatch SP $&end_sp ML $&end_ml SML $&end_sml V"
+end
+
+* judge the match in cycle 5 and the mismatch in cycle 6
+let sp_at_en = 0
+let match_time_ns = 100
+let mismatch_time_ns = 100
+foreach k 5 6
+  let t_k = c0 + $k*10e-9
+  let t_from = t_k + 2.6e-9
+  let t_en = -1
+  let t_out = -1
+  meas tran t_en when v(search_en)=$&half rise=1 td=$&t_from
+  if t_en < 0
+    let errors = errors + 1
+    echo "startup: no SEARCH_EN edge in cycle $k"
+  else
+    let sp_en = 99
+    let mismatch_en = 99
+    meas tran sp_en find v(xw.xcore.sp) at=$&t_en
+    meas tran mismatch_en find v(xw.xcore.mismatch) at=$&t_en
+    let sp_at_en = max(sp_at_en, sp_en)
+    if mismatch_en > low
+      let errors = errors + 1
+      echo "startup: MISMATCH is $&mismatch_en V at SEARCH_EN in cycle $k"
+    end
+    if $k = 5
+      meas tran t_out when v(mm)=$&half fall=1 td=$&t_en
+    else
+      meas tran t_out when v(mm)=$&half rise=1 td=$&t_en
+    end
+    let t_done = t_k + 9.7e-9
+    let mm_end = -1
+    let sp_end = -1
+    let mismatch_end = -1
+    meas tran mm_end find v(mm) at=$&t_done
+    meas tran sp_end find v(xw.xcore.sp) at=$&t_done
+    meas tran mismatch_end find v(xw.xcore.mismatch) at=$&t_done
+    echo "startup: cycle $k SEARCH_EN $&t_en MM edge $&t_out s, MM $&mm_end SP $&sp_end MISMATCH $&mismatch_end V"
+    if $k = 5
+      if t_out < t_en | mm_end > low | sp_end < high | mismatch_end > low
+        let errors = errors + 1
+        echo "startup: the match in cycle 5 was not decided"
+      else
+        let match_time_ns = 1e9*(t_out - t_en)
+      end
+    else
+      if t_out < t_en | mm_end < high | sp_end > low | mismatch_end < high
+        let errors = errors + 1
+        echo "startup: the mismatch in cycle 6 was not decided"
+      else
+        let mismatch_time_ns = 1e9*(t_out - t_en)
+      end
+    end
+  end
+end
+let sp_at_search_en_mv = 1000*sp_at_en
+
+* check the encoder outputs a cycle after each result
+compose check_cycle values 5 6 7
+compose want_hit values 0 1 0
+let n = 0
+while n < 3
+  let t_check = c0 + check_cycle[n]*10e-9 + 2e-9
+  let hit_v = -1
+  let a0 = -1
+  let a1 = -1
+  let a2 = -1
+  let a3 = -1
+  meas tran hit_v find v(hit) at=$&t_check
+  meas tran a0 find v(addr0) at=$&t_check
+  meas tran a1 find v(addr1) at=$&t_check
+  meas tran a2 find v(addr2) at=$&t_check
+  meas tran a3 find v(addr3) at=$&t_check
+  if want_hit[n] > 0.5
+    if hit_v < high | a0 > low | a1 > low | a2 > low | a3 < high
+      let errors = errors + 1
+      echo "startup: encoder shows HIT $&hit_v ADDR $&a3 $&a2 $&a1 $&a0 V, wanted a hit at 8"
+    end
+  else
+    if hit_v > low | hit_v < -0.5
+      let errors = errors + 1
+      echo "startup: encoder shows HIT $&hit_v V, wanted no hit"
+    end
+  end
+  let n = n + 1
+end
+
+echo "ramp_mismatch_mv = $&ramp_mismatch_mv"
+echo "overlap_sen_mv = $&overlap_sen_mv"
+echo "overlap_search_mv = $&overlap_search_mv"
+echo "overlap_peak_ua = $&overlap_peak_ua"
+echo "overlap_word_ua = $&overlap_word_ua"
+echo "sp_at_search_en_mv = $&sp_at_search_en_mv"
+echo "match_time_ns = $&match_time_ns"
+echo "mismatch_time_ns = $&mismatch_time_ns"
+echo "errors = $&errors"
+.endc
+
+.end

@@ -1,0 +1,74 @@
+# Start-up with the sense latch set wrong
+
+The startup testbench brings one word up from a 0 V supply with its DMLSA latch in the wrong state, holds SEARCH_EN high through a long match-line reset, and then checks that one normal reset and the first searches decide right. It covers the overlap of SEARCH_EN with MLRST from the design review and the specification's start-up row.
+
+## What the testbench contains
+
+The word (moucam_word, on its own supply VWORD) has its 16 SL drivers, 16 write drivers and 16 read senses, and drives input 8 of the synthesised encoder, which has the most gate load of the 16 inputs, through 12.8 fF of MM wire. The other fifteen encoder inputs are held high, as words that mismatch. Every supply ramps from 0 V to VDD in 1 us, and every control comes through a bench buffer on the ramping supply. The encoder netlist is read from `build/moucam_encoder.sp`, so you must run `make -f rtl/encoder.mk encoder` before the first run.
+
+| Cycle | What happens |
+|---|---|
+| ramp | supplies rise from 0 V in 1 us; a bench NMOS holds KP low; MLRST, SEARCH_EN and WL low, PRE_N asserted |
+| 0 | write A5C3, the complement of the data, with MLRST held low |
+| 1 | write 5A3C, with MLRST held low |
+| 2 | SEARCH_EN rises at 3.0 ns with no reset before it (key DA3C) |
+| 3 and 4 | MLRST is high from 0.8 ns in cycle 3 to 2.5 ns in cycle 4 (11.7 ns) while SEARCH_EN stays high; when MLRST falls, SEN rises and a search of DA3C starts at once |
+| 5 | normal cycle: SEARCH_EN falls at 0.5 ns, one reset from 0.8 to 2.5 ns, search of 5A3C (match) at 3.0 ns |
+| 6 | normal cycle, search of DA3C (mismatch at bit 15, the farthest from the DMLSA) |
+| 7 | normal reset; the encoder has captured both results |
+
+The write cycles keep MLRST low so that the overlap is the first reset the latch ever sees. The first judged search is a match, so MM must fall from the 1 that the wrong state set, and the second is a mismatch, so MM must rise again.
+
+### Wrong start state
+
+At a 0 V supply every node is at 0 V, so an `.ic` cannot set MISMATCH, SP or the MM latch high. Left to itself, the ramp brings the latch up in its reset state: at tt it left KP at 1.2 V, MISMATCH and SP low and MM high. A long, narrow bench NMOS (0.15/1 um) on KP therefore holds KP low through the ramp and is turned off 5 ns before cycle 0. MISMATCH then comes up high and sets the MM latch. The testbench measures MISMATCH, KP, SP and MM 1 ns before cycle 0 and counts an error if MISMATCH or MM is not above 90% of VDD or KP is not below 10%, since the test is void without that state.
+
+SP cannot be high at the same time, because SP is a NOR of MISMATCH and node D. The other wrong state, a latched match (SP high, MISMATCH low), is not covered by this testbench.
+
+### Ramp rate
+
+A supply switch or regulator takes microseconds or longer to come up. The latch state that the ramp leaves is forced and measured, so a slower ramp would add CPU time and change nothing that is judged. A 100 ns ramp, run from a copy of the deck at tt and ff_hot, gave the same state after the ramp, no errors, search times within 7 ps and an overlap peak within 0.1 uA of the 1 us runs.
+
+## Checks
+
+The figure `errors` counts each of the following that fails. A failed measurement leaves a value that fails its check.
+
+- The ramp leaves MISMATCH and MM high and KP low.
+- Each cell holds the complement after cycle 0 and the data after cycle 1 (Q of all 16 cells).
+- MLRST is high for at least 10 ns, and SEARCH_EN stays above 90% of VDD all that time.
+- During the overlap, SEN stays below 10% of VDD from 0.5 ns after the MLRST edge, and SEARCH stays below 10% of VDD from the MLRST edge itself. SEARCH gates the ML charge device MN1, so this is the check that no crowbar forms through MN1 and the ML reset device.
+- The average word current from 2 ns after the MLRST edge to its release is at most 2 uA, the specification's residual limit for a word.
+- At the end of the overlap, KP is above 90% of VDD and MISMATCH, SP, ML and SML are below 10%.
+- At each judged SEARCH_EN edge, MISMATCH is low. SP at that edge is printed.
+- The match ends with MM and MISMATCH low and SP high, and the mismatch with MM and MISMATCH high and SP low, each with an MM edge after SEARCH_EN.
+- The encoder shows no hit after cycle 4, a hit at address 8 after cycle 5, and no hit after cycle 6.
+
+The figure `overlap_peak_ua` is the peak word current in the overlap. It flows in the first 0.3 ns after MLRST rises, while the reset pull-up on KP (0.5 um) overrides MN3, which MISMATCH still holds on. SEN has fallen before MISMATCH falls, so SEARCH stays low and no current flows through ML.
+
+## Results
+
+Bench startup, schematic, nominal models, run 2026-12-22 with `--samples 0`, one corner a run. The DMLSA was the one with the charge path at 0.6/0.13 um (MP1 and MN1), the tail at 0.6 um, the KP sink 1 um long and the D sink 4 um long. The match and mismatch times run from SEARCH_EN to the MM crossing at the encoder input.
+
+| Corner | errors | overlap_sen_mv | overlap_search_mv | overlap_peak_ua | overlap_word_ua | sp_at_search_en_mv | match_time_ns | mismatch_time_ns | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.1 | 35.1 | 125.2 | 0.044 | 0 | 1.449 | 1.423 | 107 |
+| ss_cold | 0 | 1.1 | 26.0 | 52.5 | 0.024 | 0 | 2.478 | 2.454 | 93 |
+| ff_hot | 0 | 3.3 | 32.2 | 192.3 | 0.115 | 0 | 1.325 | 1.237 | 96 |
+| sf_cold | 0 | 1.4 | 30.7 | 78.1 | 0.030 | 0 | 2.146 | 2.153 | 81 |
+| fs_cold | 0 | 1.0 | 26.1 | 64.2 | 0.026 | 0 | 1.873 | 1.831 | 77 |
+
+The unplanned search that starts when MLRST falls under a high SEARCH_EN decided the mismatch correctly at tt (MISMATCH high about 1.1 ns after the MLRST edge). It is not judged.
+
+To show that the testbench catches the fault it was written for, it was rerun at tt (2026-12-22) on a copy of the netlist in which the reset's SEN gate ignores MLRST, so SEN follows SEARCH_EN. It reported 3 errors: SEN and SEARCH stayed at VDD through the overlap, the word drew 113.8 uA through MN1 and the ML reset device, and ML stood at 0.24 V when the reset released. That copy is not part of the project.
+
+## Simulation settings
+
+The transient step is capped at 1 ns. With the cap at 50 ps the ramp alone took 373 s of CPU time at tt. With the cap at 0.1 ns the figures at tt agreed with the 1 ns run within 10 ps and 0.3 uA.
+
+The first run named cell nodes as `xw.xb$bit.q` inside a loop, which ngspice reads as a variable called `bit.q`, and every write check failed on a missing vector. The deck now writes `xw.xb{$bit}.q`.
+
+## Limits of this testbench
+
+- Mismatch samples were not run, and the testbench has no mismatch row.
+- The testbench probes KP, MISMATCH, SP, SEN, SEARCH (inside the DMLSA), ML, SML and the Q node of every cell by their schematic names. Once the core is drawn, each of these must be labelled in the layout, or the run fails on a missing vector. SEARCH, a net inside the DMLSA, would need a label in the core's top cell.
+- The encoder's other fifteen inputs are static, so the encoder sees no other word's MM edges.
