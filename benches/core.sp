@@ -2,164 +2,196 @@ moucam core bench
 
 .include cells/moucam_core.sp
 .include cells/moucam_word.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .csparam vddc = {vdd}
 
-* bench buffer with real edges
-.subckt benchbuf A Y VDD VSS
-XP1 n A VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XN1 n A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XP2 Y n VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.1u pd=3.1u
-XN2 Y n VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-.ends benchbuf
+.subckt bench_inverter in out vdd vss
+XP out in vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XN out in vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends bench_inverter
 
-* supplies: the word alone on VWORD
+* power the word alone from VWORD
 VWORD vword 0 {vdd}
 VDRV vdrv 0 {vdd}
+VENC venc 0 {vdd}
 
-* controls, 10 ns cycle
-VEN en_in 0 PULSE(0 {vdd} 2.96n 80p 80p 7.42n 10n)
-VRST rst_in 0 PULSE(0 {vdd} 0.76n 80p 80p 1.62n 10n)
-XBEN en_in search_en vdrv 0 benchbuf
-XBRST rst_in mlrst vdrv 0 benchbuf
-XBWL 0 wl vdrv 0 benchbuf
-XBRWL 0 rwl vdrv 0 benchbuf
-CEN search_en 0 12.8f
-CRST mlrst 0 12.8f
+* drive the controls, each source the complement of its line
+* Cycles 0 and 1 write A5C3 and then 5A3C, and cycles 2 to 6 search.
+VEN en_in 0 PWL(0 {vdd} 23n {vdd} 23.08n 0 30.5n 0 30.58n {vdd} 33n {vdd} 33.08n 0 40.5n 0 40.58n {vdd}
++ 43n {vdd} 43.08n 0 50.5n 0 50.58n {vdd} 53n {vdd} 53.08n 0 60.5n 0 60.58n {vdd} 63n {vdd} 63.08n 0)
+VRST rst_in 0 PULSE({vdd} 0 0.8n 80p 80p 1.62n 10n)
+VPRE pre_in 0 PWL(0 {vdd} 2.5n {vdd} 2.58n 0 10.8n 0 10.88n {vdd} 12.5n {vdd} 12.58n 0 20.8n 0 20.88n {vdd})
+VWL wl_in 0 PWL(0 {vdd} 3n {vdd} 3.08n 0 6n 0 6.08n {vdd} 13n {vdd} 13.08n 0 16n 0 16.08n {vdd})
+XIEN en_in search_en vdrv 0 bench_inverter
+XIRST rst_in mlrst vdrv 0 bench_inverter
+XIPRE pre_in pre_n vdrv 0 bench_inverter
+XIWE wl_in we vdrv 0 bench_inverter
+XIWL wl_in wl vdrv 0 bench_inverter
+XIRWL vdrv rwl vdrv 0 bench_inverter
 
-* key: stored 5A3C; c0 and c2 flip bit 0, c4 flips bit 15
-VSD0 sd0 0 PWL(0 {vdd} 10n {vdd} 10.08n 0 20n 0 20.08n {vdd} 30n {vdd} 30.08n 0)
-VSD1 sd1 0 0
-VSD2 sd2 0 {vdd}
-VSD3 sd3 0 {vdd}
-VSD4 sd4 0 {vdd}
-VSD5 sd5 0 {vdd}
-VSD6 sd6 0 0
-VSD7 sd7 0 0
-VSD8 sd8 0 0
-VSD9 sd9 0 {vdd}
-VSD10 sd10 0 0
-VSD11 sd11 0 {vdd}
-VSD12 sd12 0 {vdd}
-VSD13 sd13 0 0
-VSD14 sd14 0 {vdd}
-VSD15 sd15 0 PWL(0 0 40n 0 40.08n {vdd})
-XBSD0 sd0 sdb0 vdrv 0 benchbuf
-XSL0 sdb0 sl0 slb0 vdrv 0 moucam_sldrv
-CSL0 sl0 0 12f
-CSLB0 slb0 0 12f
-XBSD1 sd1 sdb1 vdrv 0 benchbuf
-XSL1 sdb1 sl1 slb1 vdrv 0 moucam_sldrv
-CSL1 sl1 0 12f
-CSLB1 slb1 0 12f
-XBSD2 sd2 sdb2 vdrv 0 benchbuf
-XSL2 sdb2 sl2 slb2 vdrv 0 moucam_sldrv
-CSL2 sl2 0 12f
-CSLB2 slb2 0 12f
-XBSD3 sd3 sdb3 vdrv 0 benchbuf
-XSL3 sdb3 sl3 slb3 vdrv 0 moucam_sldrv
-CSL3 sl3 0 12f
-CSLB3 slb3 0 12f
-XBSD4 sd4 sdb4 vdrv 0 benchbuf
-XSL4 sdb4 sl4 slb4 vdrv 0 moucam_sldrv
-CSL4 sl4 0 12f
-CSLB4 slb4 0 12f
-XBSD5 sd5 sdb5 vdrv 0 benchbuf
-XSL5 sdb5 sl5 slb5 vdrv 0 moucam_sldrv
-CSL5 sl5 0 12f
-CSLB5 slb5 0 12f
-XBSD6 sd6 sdb6 vdrv 0 benchbuf
-XSL6 sdb6 sl6 slb6 vdrv 0 moucam_sldrv
-CSL6 sl6 0 12f
-CSLB6 slb6 0 12f
-XBSD7 sd7 sdb7 vdrv 0 benchbuf
-XSL7 sdb7 sl7 slb7 vdrv 0 moucam_sldrv
-CSL7 sl7 0 12f
-CSLB7 slb7 0 12f
-XBSD8 sd8 sdb8 vdrv 0 benchbuf
-XSL8 sdb8 sl8 slb8 vdrv 0 moucam_sldrv
-CSL8 sl8 0 12f
-CSLB8 slb8 0 12f
-XBSD9 sd9 sdb9 vdrv 0 benchbuf
-XSL9 sdb9 sl9 slb9 vdrv 0 moucam_sldrv
-CSL9 sl9 0 12f
-CSLB9 slb9 0 12f
-XBSD10 sd10 sdb10 vdrv 0 benchbuf
-XSL10 sdb10 sl10 slb10 vdrv 0 moucam_sldrv
-CSL10 sl10 0 12f
-CSLB10 slb10 0 12f
-XBSD11 sd11 sdb11 vdrv 0 benchbuf
-XSL11 sdb11 sl11 slb11 vdrv 0 moucam_sldrv
-CSL11 sl11 0 12f
-CSLB11 slb11 0 12f
-XBSD12 sd12 sdb12 vdrv 0 benchbuf
-XSL12 sdb12 sl12 slb12 vdrv 0 moucam_sldrv
-CSL12 sl12 0 12f
-CSLB12 slb12 0 12f
-XBSD13 sd13 sdb13 vdrv 0 benchbuf
-XSL13 sdb13 sl13 slb13 vdrv 0 moucam_sldrv
-CSL13 sl13 0 12f
-CSLB13 slb13 0 12f
-XBSD14 sd14 sdb14 vdrv 0 benchbuf
-XSL14 sdb14 sl14 slb14 vdrv 0 moucam_sldrv
-CSL14 sl14 0 12f
-CSLB14 slb14 0 12f
-XBSD15 sd15 sdb15 vdrv 0 benchbuf
-XSL15 sdb15 sl15 slb15 vdrv 0 moucam_sldrv
-CSL15 sl15 0 12f
-CSLB15 slb15 0 12f
+* load the control lines with their wires, and SEARCH_EN and MLRST also with the gates of the
+* other 15 words at 1.6 fF per um
+CEN search_en 0 20f
+CRST mlrst 0 54f
+CWL wl 0 16f
+CRWL rwl 0 16f
+CPRE pre_n 0 16f
+CWE we 0 16f
 
-* bitlines precharged high, read bitlines high
-XBL0 0 bl0 vdrv 0 benchbuf
-XBLB0 0 blb0 vdrv 0 benchbuf
-XRBL0 0 rbl0 vdrv 0 benchbuf
-XBL1 0 bl1 vdrv 0 benchbuf
-XBLB1 0 blb1 vdrv 0 benchbuf
-XRBL1 0 rbl1 vdrv 0 benchbuf
-XBL2 0 bl2 vdrv 0 benchbuf
-XBLB2 0 blb2 vdrv 0 benchbuf
-XRBL2 0 rbl2 vdrv 0 benchbuf
-XBL3 0 bl3 vdrv 0 benchbuf
-XBLB3 0 blb3 vdrv 0 benchbuf
-XRBL3 0 rbl3 vdrv 0 benchbuf
-XBL4 0 bl4 vdrv 0 benchbuf
-XBLB4 0 blb4 vdrv 0 benchbuf
-XRBL4 0 rbl4 vdrv 0 benchbuf
-XBL5 0 bl5 vdrv 0 benchbuf
-XBLB5 0 blb5 vdrv 0 benchbuf
-XRBL5 0 rbl5 vdrv 0 benchbuf
-XBL6 0 bl6 vdrv 0 benchbuf
-XBLB6 0 blb6 vdrv 0 benchbuf
-XRBL6 0 rbl6 vdrv 0 benchbuf
-XBL7 0 bl7 vdrv 0 benchbuf
-XBLB7 0 blb7 vdrv 0 benchbuf
-XRBL7 0 rbl7 vdrv 0 benchbuf
-XBL8 0 bl8 vdrv 0 benchbuf
-XBLB8 0 blb8 vdrv 0 benchbuf
-XRBL8 0 rbl8 vdrv 0 benchbuf
-XBL9 0 bl9 vdrv 0 benchbuf
-XBLB9 0 blb9 vdrv 0 benchbuf
-XRBL9 0 rbl9 vdrv 0 benchbuf
-XBL10 0 bl10 vdrv 0 benchbuf
-XBLB10 0 blb10 vdrv 0 benchbuf
-XRBL10 0 rbl10 vdrv 0 benchbuf
-XBL11 0 bl11 vdrv 0 benchbuf
-XBLB11 0 blb11 vdrv 0 benchbuf
-XRBL11 0 rbl11 vdrv 0 benchbuf
-XBL12 0 bl12 vdrv 0 benchbuf
-XBLB12 0 blb12 vdrv 0 benchbuf
-XRBL12 0 rbl12 vdrv 0 benchbuf
-XBL13 0 bl13 vdrv 0 benchbuf
-XBLB13 0 blb13 vdrv 0 benchbuf
-XRBL13 0 rbl13 vdrv 0 benchbuf
-XBL14 0 bl14 vdrv 0 benchbuf
-XBLB14 0 blb14 vdrv 0 benchbuf
-XRBL14 0 rbl14 vdrv 0 benchbuf
-XBL15 0 bl15 vdrv 0 benchbuf
-XBLB15 0 blb15 vdrv 0 benchbuf
-XRBL15 0 rbl15 vdrv 0 benchbuf
+* drive the search data, each source the complement of its key bit
+* Keys by cycle: 5A3D in 0 to 2, 5A3C in 3, DA3C in 4, 5A3C in 5, 5A3D in 6. Bits 1 to 14 never
+* change, so one inverter drives the columns that search a 1 and one those that search a 0.
+VSDONE sd_one_in 0 0
+VSDZERO sd_zero_in 0 {vdd}
+XISDONE sd_one_in sd_one vdrv 0 bench_inverter
+XISDZERO sd_zero_in sd_zero vdrv 0 bench_inverter
+VSD0 sd_in0 0 PWL(0 0 30n 0 30.08n {vdd} 60n {vdd} 60.08n 0)
+VSD15 sd_in15 0 PWL(0 {vdd} 40n {vdd} 40.08n 0 50n 0 50.08n {vdd})
+XISD0 sd_in0 sd0 vdrv 0 bench_inverter
+XISD15 sd_in15 sd15 vdrv 0 bench_inverter
 
-* word under test
+* drive the write data, each source the complement of D: A5C3 in cycle 0, then 5A3C
+* One inverter drives the columns that store a 1 and one those that store a 0.
+VDONE d_one_in 0 PWL(0 {vdd} 10n {vdd} 10.08n 0)
+VDZERO d_zero_in 0 PWL(0 0 10n 0 10.08n {vdd})
+XIDONE d_one_in d_one vdrv 0 bench_inverter
+XIDZERO d_zero_in d_zero vdrv 0 bench_inverter
+
+* place the column periphery and the column wires
+* The read bitlines are held high as by their precharge, which is on in every search cycle.
+* Each line carries 12.8 fF of wire and about 2 fF of the other 15 words' junctions. SL and SLB also
+* carry those words' XOR inputs.
+XSL0 sd0 sl0 slb0 vdrv 0 moucam_sldrv
+XWR0 d_zero we pre_n bl0 blb0 vdrv 0 moucam_wrdrv
+XRD0 0 rbl0 vdrv 0 bench_inverter
+CSL0 sl0 0 26f
+CSLB0 slb0 0 26f
+CBL0 bl0 0 15f
+CBLB0 blb0 0 15f
+CRBL0 rbl0 0 15f
+XSL1 sd_zero sl1 slb1 vdrv 0 moucam_sldrv
+XWR1 d_zero we pre_n bl1 blb1 vdrv 0 moucam_wrdrv
+XRD1 0 rbl1 vdrv 0 bench_inverter
+CSL1 sl1 0 26f
+CSLB1 slb1 0 26f
+CBL1 bl1 0 15f
+CBLB1 blb1 0 15f
+CRBL1 rbl1 0 15f
+XSL2 sd_one sl2 slb2 vdrv 0 moucam_sldrv
+XWR2 d_one we pre_n bl2 blb2 vdrv 0 moucam_wrdrv
+XRD2 0 rbl2 vdrv 0 bench_inverter
+CSL2 sl2 0 26f
+CSLB2 slb2 0 26f
+CBL2 bl2 0 15f
+CBLB2 blb2 0 15f
+CRBL2 rbl2 0 15f
+XSL3 sd_one sl3 slb3 vdrv 0 moucam_sldrv
+XWR3 d_one we pre_n bl3 blb3 vdrv 0 moucam_wrdrv
+XRD3 0 rbl3 vdrv 0 bench_inverter
+CSL3 sl3 0 26f
+CSLB3 slb3 0 26f
+CBL3 bl3 0 15f
+CBLB3 blb3 0 15f
+CRBL3 rbl3 0 15f
+XSL4 sd_one sl4 slb4 vdrv 0 moucam_sldrv
+XWR4 d_one we pre_n bl4 blb4 vdrv 0 moucam_wrdrv
+XRD4 0 rbl4 vdrv 0 bench_inverter
+CSL4 sl4 0 26f
+CSLB4 slb4 0 26f
+CBL4 bl4 0 15f
+CBLB4 blb4 0 15f
+CRBL4 rbl4 0 15f
+XSL5 sd_one sl5 slb5 vdrv 0 moucam_sldrv
+XWR5 d_one we pre_n bl5 blb5 vdrv 0 moucam_wrdrv
+XRD5 0 rbl5 vdrv 0 bench_inverter
+CSL5 sl5 0 26f
+CSLB5 slb5 0 26f
+CBL5 bl5 0 15f
+CBLB5 blb5 0 15f
+CRBL5 rbl5 0 15f
+XSL6 sd_zero sl6 slb6 vdrv 0 moucam_sldrv
+XWR6 d_zero we pre_n bl6 blb6 vdrv 0 moucam_wrdrv
+XRD6 0 rbl6 vdrv 0 bench_inverter
+CSL6 sl6 0 26f
+CSLB6 slb6 0 26f
+CBL6 bl6 0 15f
+CBLB6 blb6 0 15f
+CRBL6 rbl6 0 15f
+XSL7 sd_zero sl7 slb7 vdrv 0 moucam_sldrv
+XWR7 d_zero we pre_n bl7 blb7 vdrv 0 moucam_wrdrv
+XRD7 0 rbl7 vdrv 0 bench_inverter
+CSL7 sl7 0 26f
+CSLB7 slb7 0 26f
+CBL7 bl7 0 15f
+CBLB7 blb7 0 15f
+CRBL7 rbl7 0 15f
+XSL8 sd_zero sl8 slb8 vdrv 0 moucam_sldrv
+XWR8 d_zero we pre_n bl8 blb8 vdrv 0 moucam_wrdrv
+XRD8 0 rbl8 vdrv 0 bench_inverter
+CSL8 sl8 0 26f
+CSLB8 slb8 0 26f
+CBL8 bl8 0 15f
+CBLB8 blb8 0 15f
+CRBL8 rbl8 0 15f
+XSL9 sd_one sl9 slb9 vdrv 0 moucam_sldrv
+XWR9 d_one we pre_n bl9 blb9 vdrv 0 moucam_wrdrv
+XRD9 0 rbl9 vdrv 0 bench_inverter
+CSL9 sl9 0 26f
+CSLB9 slb9 0 26f
+CBL9 bl9 0 15f
+CBLB9 blb9 0 15f
+CRBL9 rbl9 0 15f
+XSL10 sd_zero sl10 slb10 vdrv 0 moucam_sldrv
+XWR10 d_zero we pre_n bl10 blb10 vdrv 0 moucam_wrdrv
+XRD10 0 rbl10 vdrv 0 bench_inverter
+CSL10 sl10 0 26f
+CSLB10 slb10 0 26f
+CBL10 bl10 0 15f
+CBLB10 blb10 0 15f
+CRBL10 rbl10 0 15f
+XSL11 sd_one sl11 slb11 vdrv 0 moucam_sldrv
+XWR11 d_one we pre_n bl11 blb11 vdrv 0 moucam_wrdrv
+XRD11 0 rbl11 vdrv 0 bench_inverter
+CSL11 sl11 0 26f
+CSLB11 slb11 0 26f
+CBL11 bl11 0 15f
+CBLB11 blb11 0 15f
+CRBL11 rbl11 0 15f
+XSL12 sd_one sl12 slb12 vdrv 0 moucam_sldrv
+XWR12 d_one we pre_n bl12 blb12 vdrv 0 moucam_wrdrv
+XRD12 0 rbl12 vdrv 0 bench_inverter
+CSL12 sl12 0 26f
+CSLB12 slb12 0 26f
+CBL12 bl12 0 15f
+CBLB12 blb12 0 15f
+CRBL12 rbl12 0 15f
+XSL13 sd_zero sl13 slb13 vdrv 0 moucam_sldrv
+XWR13 d_zero we pre_n bl13 blb13 vdrv 0 moucam_wrdrv
+XRD13 0 rbl13 vdrv 0 bench_inverter
+CSL13 sl13 0 26f
+CSLB13 slb13 0 26f
+CBL13 bl13 0 15f
+CBLB13 blb13 0 15f
+CRBL13 rbl13 0 15f
+XSL14 sd_one sl14 slb14 vdrv 0 moucam_sldrv
+XWR14 d_one we pre_n bl14 blb14 vdrv 0 moucam_wrdrv
+XRD14 0 rbl14 vdrv 0 bench_inverter
+CSL14 sl14 0 26f
+CSLB14 slb14 0 26f
+CBL14 bl14 0 15f
+CBLB14 blb14 0 15f
+CRBL14 rbl14 0 15f
+XSL15 sd15 sl15 slb15 vdrv 0 moucam_sldrv
+XWR15 d_zero we pre_n bl15 blb15 vdrv 0 moucam_wrdrv
+XRD15 0 rbl15 vdrv 0 bench_inverter
+CSL15 sl15 0 26f
+CSLB15 slb15 0 26f
+CBL15 bl15 0 15f
+CBLB15 blb15 0 15f
+CRBL15 rbl15 0 15f
+
+* place the word under test
 XW mlrst search_en mm wl rwl
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
@@ -168,113 +200,317 @@ XW mlrst search_en mm wl rwl
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + vword 0 moucam_word
 
-* encoder input and MM wire
-CMM mm 0 10f
+* load MM with the five kit gates on MM8 (u14, u27, u35, u54, u55 of the synthesised encoder),
+* which is the heaviest of the sixteen inputs
+* Tie each gate's other inputs so that MM switches its output, which is the worst Miller load.
+XE14 e14 mm venc venc venc sg13g2_nand2_1
+XE27 e27 mm venc venc venc venc venc sg13g2_nand4_1
+XE35 e35 venc 0 mm venc 0 sg13g2_o21ai_1
+XE54 e54 mm venc 0 venc 0 sg13g2_a21oi_1
+XE55 e55 mm 0 venc 0 sg13g2_nor2_1
 
-* stored word and MM latch at start
-.ic v(xw.xcore.xb0.q)=0 v(xw.xcore.xb0.qb)={vdd} v(xw.xcore.xb1.q)=0 v(xw.xcore.xb1.qb)={vdd}
-.ic v(xw.xcore.xb2.q)={vdd} v(xw.xcore.xb2.qb)=0 v(xw.xcore.xb3.q)={vdd} v(xw.xcore.xb3.qb)=0
-.ic v(xw.xb4.q)={vdd} v(xw.xb4.qb)=0 v(xw.xb5.q)={vdd} v(xw.xb5.qb)=0
-.ic v(xw.xb6.q)=0 v(xw.xb6.qb)={vdd} v(xw.xb7.q)=0 v(xw.xb7.qb)={vdd}
-.ic v(xw.xb8.q)=0 v(xw.xb8.qb)={vdd} v(xw.xb9.q)={vdd} v(xw.xb9.qb)=0
-.ic v(xw.xb10.q)=0 v(xw.xb10.qb)={vdd} v(xw.xb11.q)={vdd} v(xw.xb11.qb)=0
-.ic v(xw.xb12.q)={vdd} v(xw.xb12.qb)=0 v(xw.xb13.q)=0 v(xw.xb13.qb)={vdd}
-.ic v(xw.xb14.q)={vdd} v(xw.xb14.qb)=0 v(xw.xb15.q)=0 v(xw.xb15.qb)={vdd}
-.ic v(xw.xcore.xhold.held)=0 v(xw.xcore.xhold.qb)={vdd}
+* add the MM wire, 64 um across 16 word rows at 0.2 fF per um
+CMM mm 0 12.8f
 
 .control
 set num_threads=1
-save v(search_en) v(mm) v(xw.xcore.sp) v(xw.xcore.mismatch) v(xw.xcore.kp) v(xw.xcore.xsense.search) v(xw.xcore.xsense.d) v(xw.ml) v(xw.sml) i(vword)
-tran 5p 50n
+save v(search_en) v(mlrst) v(mm) v(xw.xcore.sp) v(xw.xcore.mismatch) v(xw.xcore.xsense.search) v(xw.ml) v(xw.sml) i(vword)
++ v(xw.xb4.q) v(xw.xb5.q) v(xw.xb6.q) v(xw.xb7.q) v(xw.xb8.q) v(xw.xb9.q) v(xw.xb10.q) v(xw.xb11.q)
++ v(xw.xb12.q) v(xw.xb13.q) v(xw.xb14.q) v(xw.xb15.q)
+let run_end = 0
+tran 20p 70n
+rusage time
+let run_end = time[length(time)-1]
+
+* fail every figure if the transient stopped early
+if run_end < 69.9e-9
+  echo "transient stopped at $&run_end s"
+  echo "search_time_ns = 100"
+  echo "residual_ua = 1000"
+  echo "wrong_decisions = 99"
+  echo "extra_edges = 99"
+  echo "vk_mv = 1000"
+  echo "vd_mv = 1000"
+  echo "sp_peak_mv = 1000"
+  echo "sp_at_search_en_mv = 1000"
+  echo "write_errors = 99"
+else
+
+* check that each write flipped the cells of bits 4 to 15
+* Bits 0 to 3 are left out because they lie in the core, whose nodes get extracted names.
+let write_errors = 0
+let first = -1
+let stored = -1
+meas tran first find v(xw.xb4.q) at=9.9e-9
+meas tran stored find v(xw.xb4.q) at=19.9e-9
+if abs(first) > vddc/4 or abs(stored - vddc) > vddc/4
+  let write_errors = write_errors + 1
+end
+let first = -1
+let stored = -1
+meas tran first find v(xw.xb5.q) at=9.9e-9
+meas tran stored find v(xw.xb5.q) at=19.9e-9
+if abs(first) > vddc/4 or abs(stored - vddc) > vddc/4
+  let write_errors = write_errors + 1
+end
+let first = -1
+let stored = -1
+meas tran first find v(xw.xb6.q) at=9.9e-9
+meas tran stored find v(xw.xb6.q) at=19.9e-9
+if abs(first - vddc) > vddc/4 or abs(stored) > vddc/4
+  let write_errors = write_errors + 1
+end
+let first = -1
+let stored = -1
+meas tran first find v(xw.xb7.q) at=9.9e-9
+meas tran stored find v(xw.xb7.q) at=19.9e-9
+if abs(first - vddc) > vddc/4 or abs(stored) > vddc/4
+  let write_errors = write_errors + 1
+end
+let first = -1
+let stored = -1
+meas tran first find v(xw.xb8.q) at=9.9e-9
+meas tran stored find v(xw.xb8.q) at=19.9e-9
+if abs(first - vddc) > vddc/4 or abs(stored) > vddc/4
+  let write_errors = write_errors + 1
+end
+let first = -1
+let stored = -1
+meas tran first find v(xw.xb9.q) at=9.9e-9
+meas tran stored find v(xw.xb9.q) at=19.9e-9
+if abs(first) > vddc/4 or abs(stored - vddc) > vddc/4
+  let write_errors = write_errors + 1
+end
+let first = -1
+let stored = -1
+meas tran first find v(xw.xb10.q) at=9.9e-9
+meas tran stored find v(xw.xb10.q) at=19.9e-9
+if abs(first - vddc) > vddc/4 or abs(stored) > vddc/4
+  let write_errors = write_errors + 1
+end
+let first = -1
+let stored = -1
+meas tran first find v(xw.xb11.q) at=9.9e-9
+meas tran stored find v(xw.xb11.q) at=19.9e-9
+if abs(first) > vddc/4 or abs(stored - vddc) > vddc/4
+  let write_errors = write_errors + 1
+end
+let first = -1
+let stored = -1
+meas tran first find v(xw.xb12.q) at=9.9e-9
+meas tran stored find v(xw.xb12.q) at=19.9e-9
+if abs(first) > vddc/4 or abs(stored - vddc) > vddc/4
+  let write_errors = write_errors + 1
+end
+let first = -1
+let stored = -1
+meas tran first find v(xw.xb13.q) at=9.9e-9
+meas tran stored find v(xw.xb13.q) at=19.9e-9
+if abs(first - vddc) > vddc/4 or abs(stored) > vddc/4
+  let write_errors = write_errors + 1
+end
+let first = -1
+let stored = -1
+meas tran first find v(xw.xb14.q) at=9.9e-9
+meas tran stored find v(xw.xb14.q) at=19.9e-9
+if abs(first) > vddc/4 or abs(stored - vddc) > vddc/4
+  let write_errors = write_errors + 1
+end
+let first = -1
+let stored = -1
+meas tran first find v(xw.xb15.q) at=9.9e-9
+meas tran stored find v(xw.xb15.q) at=19.9e-9
+if abs(first - vddc) > vddc/4 or abs(stored) > vddc/4
+  let write_errors = write_errors + 1
+end
+
+* judge searches 2 to 6
+* Search 2 sets MM from an unknown start, so only its decision is judged. Searches 3 to 6 each
+* follow the opposite result and are timed from SEARCH_EN to the MM crossing.
 let half = vddc/2
-let tsearch = 0
-let resid = 0
+let worst_time = 0
+let worst_resid = 0
 let wrong = 0
 let extra = 0
-let spen = 0
-let margin = 10
-foreach k 1 2 3 4
+let sp_en = 0
+let vk = 1000
+let vd = 1000
+let sp_peak = 1000
+let t_end = 69.9e-9
+foreach k 2 3 4 5 6
   let tk = $k*10e-9
+  let mismatch = 1
+  if $k = 3 or $k = 5
+    let mismatch = 0
+  end
+
+* find SEARCH_EN and the decision; a missing one counts as wrong
   let tw = tk + 2.6e-9
   let ten = -1
   meas tran ten when v(search_en)=$&half rise=1 td=$&tw
+  if ten < 0
+    let wrong = wrong + 1
+    let ten = tk + 3e-9
+  end
   let tdec = -1
-  let tout = -1
-  if $k = 1 or $k = 3
-    meas tran tdec when v(xw.xcore.sp)=$&half rise=1 td=$&tw
-    let tout = tdec
+  if mismatch
+    meas tran tdec when v(xw.xcore.mismatch)=$&half rise=1 td=$&ten
   else
-    meas tran tdec when v(xw.xcore.mismatch)=$&half rise=1 td=$&tw
-    meas tran tout when v(mm)=$&half rise=1 td=$&tw
-  end
-  let tend = tk + 9.7e-9
-  meas tran mmend find v(mm) at=$&tend
-  if $k = 1 or $k = 3
-    if mmend > half
-      let wrong = wrong + 1
-    end
-  else
-    if mmend < half
-      let wrong = wrong + 1
-    end
-  end
-  if tout < 0 or ten < 0
-    let tsearch = 100
-  else
-    if tout - ten > tsearch*1e-9
-      let tsearch = (tout - ten)*1e9
-    end
+    meas tran tdec when v(xw.xcore.sp)=$&half rise=1 td=$&ten
   end
   if tdec < 0
+    let wrong = wrong + 1
     let tdec = tk + 6e-9
   end
-  meas tran spe find v(xw.xcore.sp) at=$&ten
-  if spe*1000 > spen
-    let spen = spe*1000
-  end
-  if $k = 1 or $k = 3
-    meas tran mg find v(xw.xcore.kp) at=$&tdec
+  let decision_ns = (tdec - ten)*1e9
+
+* time MM at the encoder input
+  let tout = -1
+  if mismatch
+    meas tran tout when v(mm)=$&half rise=1 td=$&ten
   else
-    meas tran mg find v(xw.xcore.xsense.d) at=$&tdec
+    meas tran tout when v(mm)=$&half fall=1 td=$&ten
   end
-  if (mg - half)*1000 < margin*1000
-    let margin = mg - half
+  let search_ns = (tout - ten)*1e9
+  if $k > 2
+    if tout < 0
+      let wrong = wrong + 1
+      let search_ns = 100
+    end
+    if search_ns > worst_time
+      let worst_time = search_ns
+    end
+  else
+    let search_ns = 0
   end
+
+* check MM when the decision is final and at the end of the cycle
+  let t_final = tk + 6e-9
+  let t_last = tk + 10.4e-9
+  if t_last > t_end
+    let t_last = t_end
+  end
+  let mm_final = -10
+  let mm_last = -10
+  meas tran mm_final find v(mm) at=$&t_final
+  meas tran mm_last find v(mm) at=$&t_last
+  if mm_final < -1 or mm_last < -1
+    let wrong = wrong + 1
+  else
+    if mismatch
+      if mm_final < half or mm_last < half
+        let wrong = wrong + 1
+      end
+    else
+      if mm_final > half or mm_last > half
+        let wrong = wrong + 1
+      end
+    end
+  end
+
+* check the losing side never crossed
+  let sp_max = 10
+  let mismatch_max = 10
+  meas tran sp_max max v(xw.xcore.sp) from=$&ten to=$&t_last
+  meas tran mismatch_max max v(xw.xcore.mismatch) from=$&ten to=$&t_last
+  if mismatch
+    if sp_max > half
+      let wrong = wrong + 1
+    end
+  else
+    if mismatch_max > half
+      let wrong = wrong + 1
+    end
+  end
+
+* record SP at the start and both trip levels
+  let sp_start = 10
+  meas tran sp_start find v(xw.xcore.sp) at=$&ten
+  if sp_start*1000 > sp_en
+    let sp_en = sp_start*1000
+  end
+  let ml_dec = -1
+  let sml_dec = -1
+  meas tran ml_dec find v(xw.ml) at=$&tdec
+  meas tran sml_dec find v(xw.sml) at=$&tdec
+  if $k = 3
+    let vd = ml_dec*1000
+  end
+  if $k = 4
+    let vk = sml_dec*1000
+    let sp_peak = sp_max*1000
+  end
+
+* take the word current 2 ns after the decision
   let ta = tdec + 2e-9
   let tb = tdec + 2.2e-9
-  meas tran iw avg i(vword) from=$&ta to=$&tb
-  if -iw*1e6 > resid
-    let resid = -iw*1e6
+  let i_word = -1
+  meas tran i_word avg i(vword) from=$&ta to=$&tb
+  let resid_ua = -i_word*1e6
+  if resid_ua <= 0 or tb > t_end
+    echo "search $k: no valid word current at $&ta s"
+    let resid_ua = 1000
   end
-  let ts = tdec + 0.3e-9
-  let te = tk + 10.75e-9
-  if te > 49.9e-9
-    let te = 49.9e-9
+  if resid_ua > worst_resid
+    let worst_resid = resid_ua
   end
-  meas tran smax max v(xw.xcore.xsense.search) from=$&ts to=$&te
-  meas tran smin min v(xw.xcore.xsense.search) from=$&ts to=$&te
-  meas tran pmax max v(xw.xcore.sp) from=$&ts to=$&te
-  meas tran pmin min v(xw.xcore.sp) from=$&ts to=$&te
-  meas tran mmax max v(xw.xcore.mismatch) from=$&ts to=$&te
-  meas tran mmin min v(xw.xcore.mismatch) from=$&ts to=$&te
-  if smax > half and smin < half
+
+* count edges between the self-disable and the next reset
+  let tsf = -1
+  meas tran tsf when v(xw.xcore.xsense.search)=$&half fall=1 td=$&ten
+  if tsf < 0
     let extra = extra + 1
+    let tsf = tdec
   end
-  if pmax > half and pmin < half
-    let extra = extra + 1
+  let ws = tdec + 50e-12
+  if tsf > tdec
+    let ws = tsf + 50e-12
   end
-  if mmax > half and mmin < half
-    let extra = extra + 1
+  let we = tk + 10.75e-9
+  if we > t_end
+    let we = t_end
   end
-  echo "cycle $k: search $&ten decision $&tdec out $&tout mm_end $&mmend"
+  let edges = 0
+  let s_hi = 10
+  let s_lo = -10
+  let p_hi = 10
+  let p_lo = -10
+  let m_hi = 10
+  let m_lo = -10
+  meas tran s_hi max v(xw.xcore.xsense.search) from=$&ws to=$&we
+  meas tran s_lo min v(xw.xcore.xsense.search) from=$&ws to=$&we
+  meas tran p_hi max v(xw.xcore.sp) from=$&ws to=$&we
+  meas tran p_lo min v(xw.xcore.sp) from=$&ws to=$&we
+  meas tran m_hi max v(xw.xcore.mismatch) from=$&ws to=$&we
+  meas tran m_lo min v(xw.xcore.mismatch) from=$&ws to=$&we
+  if s_hi > half and s_lo < half
+    let edges = edges + 1
+  end
+  if p_hi > half and p_lo < half
+    let edges = edges + 1
+  end
+  if m_hi > half and m_lo < half
+    let edges = edges + 1
+  end
+  let extra = extra + edges
+
+  if mismatch
+    echo "search $k mismatch: decision $&decision_ns ns, mm $&search_ns ns, ml $&ml_dec V, sml $&sml_dec V, sp peak $&sp_max V, mm end $&mm_last V, residual $&resid_ua uA, edges $&edges"
+  else
+    echo "search $k match: decision $&decision_ns ns, mm $&search_ns ns, ml $&ml_dec V, sml $&sml_dec V, mismatch peak $&mismatch_max V, mm end $&mm_last V, residual $&resid_ua uA, edges $&edges"
+  end
 end
-let marginmv = margin*1000
-echo "search_time_ns = $&tsearch"
-echo "residual_ua = $&resid"
+
+echo "search_time_ns = $&worst_time"
+echo "residual_ua = $&worst_resid"
 echo "wrong_decisions = $&wrong"
 echo "extra_edges = $&extra"
-echo "sp_at_search_en_mv = $&spen"
-echo "decision_margin_mv = $&marginmv"
+echo "vk_mv = $&vk"
+echo "vd_mv = $&vd"
+echo "sp_peak_mv = $&sp_peak"
+echo "sp_at_search_en_mv = $&sp_en"
+echo "write_errors = $&write_errors"
+end
 .endc
 
 .end

@@ -2,20 +2,22 @@
 
 .subckt moucam_mmbuf MISMATCH SP MM VDD VSS
 
-* SR latch: set on MISMATCH, clear on SP
-XLA1 a1 SP VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.38u  $ 2x for the two-high stack
-XLA2 held qb a1 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.38u pd=1.28u
-XLA3 held SP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum: latch node only
-XLA4 held qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XLB1 b1 MISMATCH VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.38u  $ 2x for the two-high stack
-XLB2 qb held b1 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.38u pd=1.28u
-XLB3 qb MISMATCH VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum: MISMATCH sets the latch
-XLB4 qb held VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* invert SP for the clear device
+XSI1 spb SP VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum: spb only rises in the reset
+XSI2 spb SP VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u  $ 3x: low trip, clears soon after a match decision
 
-* output buffer into the encoder input and its wire
-XBF1 mmb held VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ first buffer stage, 2x PMOS
-XBF2 mmb held VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XBF3 MM mmb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 2x: about 10 fF of wire and gate
-XBF4 MM mmb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ half the PMOS for equal edges
+* set on MISMATCH, clear on SP, against a weak feedback inverter only
+XCLR qb spb VDD VDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ drives the output stage gate, 2x the set device
+XSET qb MISMATCH VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u  $ 3x: MM rises two stages after MISMATCH
+
+* hold qb through the reset
+XHF1 held qb VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum: held is the stored copy of MM
+XHF2 held qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XHB1 qb held VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ long: the set and clear devices win by 5x or more
+XHB2 qb held VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* drive the encoder input and its wire
+XBF1 MM qb VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ 15 fF of encoder gates and 13 fF of wire
+XBF2 MM qb VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ half the PMOS for equal edges
 
 .ends moucam_mmbuf
