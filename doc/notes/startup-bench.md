@@ -47,15 +47,17 @@ The figure `overlap_peak_ua` is the peak word current in the overlap. It flows i
 
 ## Results
 
-Bench startup, schematic, nominal models, run 2026-12-22 with `--samples 0`, one corner a run. The DMLSA was the one with the charge path at 0.6/0.13 um (MP1 and MN1), the tail at 0.6 um, the KP sink 1 um long and the D sink 4 um long. The match and mismatch times run from SEARCH_EN to the MM crossing at the encoder input.
+Bench startup, schematic, nominal models, run 2026-12-22 with `--samples 0`, one corner a run, on the DMLSA and hold stage of the DMLSA sizing note (third sizing attempt). The match and mismatch times run from SEARCH_EN to the MM crossing at the encoder input.
 
-| Corner | errors | overlap_sen_mv | overlap_search_mv | overlap_peak_ua | overlap_word_ua | sp_at_search_en_mv | match_time_ns | mismatch_time_ns | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 1.1 | 35.1 | 125.2 | 0.044 | 0 | 1.449 | 1.423 | 107 |
-| ss_cold | 0 | 1.1 | 26.0 | 52.5 | 0.024 | 0 | 2.478 | 2.454 | 93 |
-| ff_hot | 0 | 3.3 | 32.2 | 192.3 | 0.115 | 0 | 1.325 | 1.237 | 96 |
-| sf_cold | 0 | 1.4 | 30.7 | 78.1 | 0.030 | 0 | 2.146 | 2.153 | 81 |
-| fs_cold | 0 | 1.0 | 26.1 | 64.2 | 0.026 | 0 | 1.873 | 1.831 | 77 |
+| Corner | errors | overlap_sen_mv | overlap_search_mv | overlap_peak_ua | overlap_word_ua | sp_at_search_en_mv | match_time_ns | mismatch_time_ns |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.1 | 40.2 | 125.9 | 0.045 | 0 | 1.288 | 1.145 |
+| ss_cold | 0 | 1.1 | 33.2 | 52.7 | 0.026 | 0 | 2.078 | 1.925 |
+| ff_hot | 0 | 3.3 | 36.4 | 213.6 | 0.117 | 0 | 1.343 | 1.057 |
+| sf_cold | 0 | 1.4 | 29.2 | 82.0 | 0.032 | 0 | 2.206 | 1.977 |
+| fs_cold | 0 | 1.0 | 29.2 | 64.4 | 0.028 | 0 | 1.455 | 1.303 |
+
+An earlier set of runs on the first resized DMLSA (charge path 0.6/0.13 um, tail 0.6 um, single long sinks, first-cut keeper and hold stage) also gave 0 errors at all five corners, in 77 to 107 s of CPU time a run.
 
 The unplanned search that starts when MLRST falls under a high SEARCH_EN decided the mismatch correctly at tt (MISMATCH high about 1.1 ns after the MLRST edge). It is not judged.
 

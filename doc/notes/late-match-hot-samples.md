@@ -1,0 +1,20 @@
+# Late match decisions in the hot mismatch samples
+
+The mismatch row was run in full on the schematic (core bench, ss, 1.0 V, 50 samples at -20 C and 50 at 85 C, 2026-12-22, run folder build/run/me_core_mc). The 50 samples at -20 C made no wrong decision, with search times of 1.95 to 2.50 ns. At 85 C, 4 of the 50 samples (6, 22, 23 and 41) counted 2 wrong decisions each, so the row is missed.
+
+| Sample (85 C) | Worst search time (ns) | Match decision, SP (ns after SEARCH_EN) | V_D (mV) |
+|---|---|---|---|
+| 6 | 3.12 | 2.65 | 465 |
+| 41 | 3.08 | 2.63 | 471 |
+| 22 | 2.86 | 2.40 | 468 |
+| 23 | 2.82 | 2.35 | 463 |
+
+Each of these words decides both matches right, but late. SP rises 2.35 to 2.63 ns after SEARCH_EN, and MM falls through half VDD at the encoder input after the 6.0 ns point of the cycle, where the bench takes every decision as final. The bench inverter puts the SEARCH_EN crossing about 0.15 ns after 3.0 ns, so a search time above about 2.84 ns already misses that point. Every single-bit mismatch in these samples decided in time (MISMATCH at 1.97 to 2.16 ns).
+
+## Cause
+
+This is the open third sizing condition of the DMLSA. The match side trips on ML's slow final approach to its ceiling (V_D of 463 to 471 mV in these samples), so a small shift of the ML ceiling or of the D-side trip moves the match decision by hundreds of picoseconds. At 85 C the slow corner's NMOS charge path and match switch are weaker still, and the slowest samples are those whose ML approaches its trip level most slowly, not simply those with the highest V_D.
+
+## Fix
+
+Not fixed. The match trip must move down, away from the ceiling, and the mismatch side must then decide earlier to keep the far-bit race (condition 2). The next attempt is a wider match switch in the cell, so that SML follows ML more closely and KP falls sooner, followed by a shorter D sink. The row stays on the open list with these figures.
