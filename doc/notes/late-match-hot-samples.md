@@ -9,7 +9,7 @@ The mismatch row was run in full on the schematic (core bench, ss, 1.0 V, 50 sam
 | 22 | 2.86 | 2.40 | 468 |
 | 23 | 2.82 | 2.35 | 463 |
 
-Each of these words decides both matches right, but late. SP rises 2.35 to 2.63 ns after SEARCH_EN, and MM falls through half VDD at the encoder input after the 6.0 ns point of the cycle, where the bench takes every decision as final. The bench inverter puts the SEARCH_EN crossing about 0.15 ns after 3.0 ns, so a search time above about 2.84 ns already misses that point. Every single-bit mismatch in these samples decided in time (MISMATCH at 1.97 to 2.16 ns).
+Each of these words decides both matches right, but late. SP rises 2.35 to 2.65 ns after SEARCH_EN, and MM falls through half VDD at the encoder input after the 6.0 ns point of the cycle, where the bench takes every decision as final. The bench inverter puts the SEARCH_EN crossing nearly 0.2 ns after 3.0 ns, so a search time above about 2.8 ns already misses that point. Every single-bit mismatch in these samples decided in time (MISMATCH at 1.97 to 2.16 ns).
 
 ## Cause
 
