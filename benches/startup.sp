@@ -20,7 +20,7 @@ XN2 Y n VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88
 * ramp every supply from 0 V in 1 us, the word on its own
 * A supply switch or regulator comes up in microseconds or more. A ramp slower than
 * 1 us costs CPU time and changes nothing that is judged, since the latch state that
-* the ramp leaves is forced and measured before the first cycle. Inputs that are high
+* the ramp leaves is forced and measured before the first reset. Inputs that are high
 * at power-up follow the ramp through rail.
 VWORD vword 0 PWL(0 0 {tramp} {vdd})
 VDRV vdrv 0 PWL(0 0 {tramp} {vdd})
@@ -267,12 +267,14 @@ CADDR3 addr3 0 5f
 CHIT hit 0 5f
 CMHIT multi_hit 0 5f
 
-* hold KP low through the ramp, so MISMATCH and MM come up set
-* No .ic can set a high level at a 0 V supply, so a bench device pulls KP low until
-* 5 ns before the first cycle. Its long channel keeps its leakage on KP negligible.
-* If KP loses its name, this device lands on a new floating node instead, and the
-* check of MISMATCH after the ramp fails.
-VUPSET upset_in 0 PWL(0 0 {tramp} {vdd} {c0-5.04n} {vdd} {c0-4.96n} 0)
+* hold KP low from the ramp until SEN first rises, so MISMATCH and MM come up set
+* No .ic can set a high level at a 0 V supply, so a bench device pulls KP low. The
+* DMLSA latch only closes while SEN is high (its foot is gated by SEN), so the device
+* stays on until 1 ns after SEARCH_EN first rises with no reset before it. The latch
+* then holds the wrong state by itself until the overlapping reset. The long channel
+* keeps the device's leakage on KP negligible. If KP loses its name, this device lands
+* on a new floating node instead, and the check of MISMATCH before the reset fails.
+VUPSET upset_in 0 PWL(0 0 {tramp} {vdd} {c2+3.96n} {vdd} {c2+4.04n} 0)
 XBUPSET upset_in upset vdrv 0 benchbuf
 XUPSET xw.xcore.kp upset 0 0 sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -298,8 +300,8 @@ let high = 0.9*vddc
 let low = 0.1*vddc
 let errors = 0
 
-* check that the ramp left the latch wrong
-let t_ramp = c0 - 1e-9
+* check that the latch is wrong when the overlapping reset begins
+let t_ramp = c0 + 30.5e-9
 let ramp_mismatch = -1
 let ramp_kp = 99
 let ramp_sp = 99
@@ -308,10 +310,10 @@ meas tran ramp_mismatch find v(xw.xcore.mismatch) at=$&t_ramp
 meas tran ramp_kp find v(xw.xcore.kp) at=$&t_ramp
 meas tran ramp_sp find v(xw.xcore.sp) at=$&t_ramp
 meas tran ramp_mm find v(mm) at=$&t_ramp
-echo "startup: after the ramp MISMATCH $&ramp_mismatch KP $&ramp_kp SP $&ramp_sp MM $&ramp_mm V"
+echo "startup: before the reset MISMATCH $&ramp_mismatch KP $&ramp_kp SP $&ramp_sp MM $&ramp_mm V"
 if ramp_mismatch < high | ramp_kp > low | ramp_mm < high
   let errors = errors + 1
-  echo "startup: the ramp did not leave MISMATCH and MM set, so the test cannot run"
+  echo "startup: MISMATCH and MM were not set before the reset, so the test cannot run"
 end
 let ramp_mismatch_mv = 1000*ramp_mismatch
 

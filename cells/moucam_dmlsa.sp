@@ -34,7 +34,9 @@ XMNH d SP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0
 * mismatch side load and latch
 XMN2 KP search n2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.38u  $ minimum switch
 XMN2L n2 VDD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0285p ad=0.051p ps=0.38u pd=0.98u  $ 1.2 um already cuts the far-bit race margin by a quarter or more
-XMN3 KP MISMATCH VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ regenerates and holds; minimum, so the 0.5 um reset pull-up wins
+* The latch foot opens while SEN is low, so the reset pull-up on KP never fights MN3.
+XMN3 KP MISMATCH n3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.38u pd=1.28u  $ regenerates and holds; 0.3 um pair in series as strong as one minimum device
+XMN3F n3 SEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.38u  $ foot: off from SEARCH_EN falling to the end of the reset
 XMI1 MISMATCH KP VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2x: trips at 0.45 V at fs_cold, 0.3 V below KP at rest
 XMI2 MISMATCH KP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

@@ -16,6 +16,6 @@ XRI2 mlrstb MLRST VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.
 XRML ML MLRST VSS VSS sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u  $ clears 30 fF in well under the 1.7 ns reset
 XRSM SML MLRST VSS VSS sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u  $ same as XRML
 XRSP SP MLRST VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ beats the SP pull-up until d is restored
-XRKP KP mlrstb VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ overrides the KP latch device
+XRKP KP mlrstb VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ restores a few fF of KP well inside the reset; the latch foot is off, so nothing fights it
 
 .ends moucam_mlreset

@@ -8,7 +8,7 @@ The word (moucam_word, on its own supply VWORD) has its 16 SL drivers, 16 write 
 
 | Cycle | What happens |
 |---|---|
-| ramp | supplies rise from 0 V in 1 us; a bench NMOS holds KP low; MLRST, SEARCH_EN and WL low, PRE_N asserted |
+| ramp | supplies rise from 0 V in 1 us; a bench NMOS holds KP low until cycle 2; MLRST, SEARCH_EN and WL low, PRE_N asserted |
 | 0 | write A5C3, the complement of the data, with MLRST held low |
 | 1 | write 5A3C, with MLRST held low |
 | 2 | SEARCH_EN rises at 3.0 ns with no reset before it (key DA3C) |
@@ -21,19 +21,19 @@ The write cycles keep MLRST low so that the overlap is the first reset the latch
 
 ### Wrong start state
 
-At a 0 V supply every node is at 0 V, so an `.ic` cannot set MISMATCH, SP or the MM latch high. Left to itself, the ramp brings the latch up in its reset state: at tt it left KP at 1.2 V, MISMATCH and SP low and MM high. A long, narrow bench NMOS (0.15/1 um) on KP therefore holds KP low through the ramp and is turned off 5 ns before cycle 0. MISMATCH then comes up high and sets the MM latch. The testbench measures MISMATCH, KP, SP and MM 1 ns before cycle 0 and counts an error if MISMATCH or MM is not above 90% of VDD or KP is not below 10%, since the test is void without that state.
+At a 0 V supply every node is at 0 V, so an `.ic` cannot set MISMATCH, SP or the MM latch high. A long, narrow bench NMOS (0.15/1 um) on KP therefore holds KP low from the start of the ramp. The DMLSA latch only closes while SEN is high, because the foot of its KP pull-down is gated by SEN, and while SEN is low the pair and the d restore device pull KP up. The bench device therefore stays on through the two writes and is turned off 1 ns after SEARCH_EN first rises (cycle 2, with no reset before it), when the latch holds MISMATCH by itself. MISMATCH sets the MM latch during the ramp. The testbench measures MISMATCH, KP, SP and MM 0.5 ns into cycle 3, just before the overlapping reset, and counts an error if MISMATCH or MM is not above 90% of VDD or KP is not below 10%, since the test is void without that state.
 
 SP cannot be high at the same time, because SP is a NOR of MISMATCH and node D. The other wrong state, a latched match (SP high, MISMATCH low), is not covered by this testbench.
 
 ### Ramp rate
 
-A supply switch or regulator takes microseconds or longer to come up. The latch state that the ramp leaves is forced and measured, so a slower ramp would add CPU time and change nothing that is judged. A 100 ns ramp, run from a copy of the deck at tt and ff_hot, gave the same state after the ramp, no errors, search times within 7 ps and an overlap peak within 0.1 uA of the 1 us runs.
+A supply switch or regulator takes microseconds or longer to come up. The latch state that the ramp leaves is forced and measured, so a slower ramp would add CPU time and change nothing that is judged. With an earlier version of the testbench, which released KP before the first cycle, a 100 ns ramp run from a copy of the deck at tt and ff_hot gave the same state after the ramp, no errors, search times within 7 ps and an overlap peak within 0.1 uA of the 1 us runs. The 100 ns ramp was not rerun on the present testbench.
 
 ## Checks
 
 The figure `errors` counts each of the following that fails. A failed measurement leaves a value that fails its check.
 
-- The ramp leaves MISMATCH and MM high and KP low.
+- MISMATCH and MM are high and KP is low just before the overlapping reset.
 - Each cell holds the complement after cycle 0 and the data after cycle 1 (Q of all 16 cells).
 - MLRST is high for at least 10 ns, and SEARCH_EN stays above 90% of VDD all that time.
 - During the overlap, SEN stays below 10% of VDD from 0.5 ns after the MLRST edge, and SEARCH stays below 10% of VDD from the MLRST edge itself. SEARCH gates the ML charge device MN1, so this is the check that no crowbar forms through MN1 and the ML reset device.
@@ -43,21 +43,21 @@ The figure `errors` counts each of the following that fails. A failed measuremen
 - The match ends with MM and MISMATCH low and SP high, and the mismatch with MM and MISMATCH high and SP low, each with an MM edge after SEARCH_EN.
 - The encoder shows no hit after cycle 4, a hit at address 8 after cycle 5, and no hit after cycle 6.
 
-The figure `overlap_peak_ua` is the peak word current in the overlap. It flows in the first 0.3 ns after MLRST rises, while the reset pull-up on KP (0.5 um) overrides MN3, which MISMATCH still holds on. SEN has fallen before MISMATCH falls, so SEARCH stays low and no current flows through ML.
+The figure `overlap_peak_ua` is the peak word current in the overlap, drawn just after MLRST rises. On the DMLSA without the latch foot it came from the reset pull-up on KP overriding MN3 for about 0.3 ns. With the foot that fight is gone, and the source of the remaining peak was not probed. SEN has fallen before MISMATCH falls, so SEARCH stays low and no current flows through ML.
 
 ## Results
 
-Bench startup, schematic, nominal models, run 2026-12-22 with `--samples 0`, one corner a run, on the DMLSA and hold stage of the DMLSA sizing note (third sizing attempt). The match and mismatch times run from SEARCH_EN to the MM crossing at the encoder input.
+Bench startup, schematic, nominal models, run 2026-12-22 with `--samples 0`, one corner a run, on the DMLSA with its latch foot gated by SEN (see the note on the KP reset crowbar). The match and mismatch times run from SEARCH_EN to the MM crossing at the encoder input.
 
 | Corner | errors | overlap_sen_mv | overlap_search_mv | overlap_peak_ua | overlap_word_ua | sp_at_search_en_mv | match_time_ns | mismatch_time_ns |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 1.1 | 40.2 | 125.9 | 0.045 | 0 | 1.288 | 1.145 |
-| ss_cold | 0 | 1.1 | 33.2 | 52.7 | 0.026 | 0 | 2.078 | 1.925 |
-| ff_hot | 0 | 3.3 | 36.4 | 213.6 | 0.117 | 0 | 1.343 | 1.057 |
-| sf_cold | 0 | 1.4 | 29.2 | 82.0 | 0.032 | 0 | 2.206 | 1.977 |
-| fs_cold | 0 | 1.0 | 29.2 | 64.4 | 0.028 | 0 | 1.455 | 1.303 |
+| tt | 0 | 1.1 | 38.6 | 97.0 | 0.045 | 0 | 1.298 | 1.165 |
+| ss_cold | 0 | 1.1 | 30.3 | 38.2 | 0.025 | 0 | 2.112 | 1.974 |
+| ff_hot | 0 | 1.0 | 56.3 | 139.5 | 0.114 | 0 | 1.354 | 1.076 |
+| sf_cold | 0 | 1.4 | 33.6 | 61.3 | 0.031 | 0 | 2.235 | 2.028 |
+| fs_cold | 0 | 1.0 | 27.4 | 45.0 | 0.028 | 0 | 1.476 | 1.343 |
 
-An earlier set of runs on the first resized DMLSA (charge path 0.6/0.13 um, tail 0.6 um, single long sinks, first-cut keeper and hold stage) also gave 0 errors at all five corners, in 77 to 107 s of CPU time a run.
+Earlier runs on the DMLSA without the latch foot (first resized DMLSA, and the third sizing attempt) also gave 0 errors at all five corners, in 77 to 107 s of CPU time a run.
 
 The unplanned search that starts when MLRST falls under a high SEARCH_EN decided the mismatch correctly at tt (MISMATCH high about 1.1 ns after the MLRST edge). It is not judged.
 
