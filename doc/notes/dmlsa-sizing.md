@@ -15,6 +15,7 @@ The topology is unchanged. Two kinds of device were split in two, and the hold s
 | d sink | 0.15/0.13 switch on SEARCH, then 0.15/5 on VDD | slows the match side for condition 2 |
 | KP keeper | 0.15/0.13 switch on MISMATCH, then 0.15/6 on VSS at the KP end | sets the residual current after a match |
 | MISMATCH inverter | 0.3 PMOS, 0.15 NMOS | trips at 0.45 V at fs_cold, 0.33 V below KP at rest |
+| MN3 and its foot | 0.3/0.13 each, in series, foot gated by SEN | as strong as one minimum device; the latch opens while SEN is low, so the reset never fights it |
 
 Each sink used to be one long device gated by SEARCH. Splitting off a minimum switch keeps about 10 fF of long-channel gate off the SEARCH node, which cut the search time at ss_cold by about 0.35 ns.
 
@@ -88,19 +89,19 @@ A failed measurement leaves a failing value, and a transient that stops early pr
 
 ## Results
 
-Core bench, schematic, nominal models, 2026-12-22. No search was decided wrong, no write failed, and SP was at 0 mV at every SEARCH_EN crossing. CPU time is the user time of one run, with four runs sharing the machine. A tt run alone took 38 s.
+Core bench, schematic, nominal models, 2026-12-22, on the final DMLSA with the SEN-gated latch foot (see the note on the KP reset crowbar). No search was decided wrong, no write failed, and SP was at 0 mV at every SEARCH_EN crossing. The CPU time is ngspice's analysis time of one run with other runs sharing the machine.
 
 | Corner | Search time (ns) | vk (mV) | vd (mV) | Residual (uA) | Extra edges | SP peak (mV) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.30 | 501 | 649 | 0.32 | 0 | 43 | 49 |
-| ss_cold | 2.11 | 301 | 412 | 0.15 | 0 | 30 | 39 |
-| ff_hot | 1.37 | 685 | 854 | 0.49 | 0 | 61 | 47 |
-| sf_cold | 2.27 | 350 | 454 | 0.29 | 0 | 36 | 44 |
-| fs_cold | 1.45 | 323 | 461 | 0.15 | 0 | 28 | 41 |
+| tt | 1.31 | 502 | 649 | 0.32 | 0 | 38 | 41 |
+| ss_cold | 2.14 | 302 | 412 | 0.15 | 0 | 28 | 38 |
+| ff_hot | 1.38 | 687 | 854 | 0.49 | 0 | 65 | 42 |
+| sf_cold | 2.29 | 351 | 454 | 0.29 | 0 | 35 | 37 |
+| fs_cold | 1.47 | 325 | 461 | 0.15 | 0 | 27 | 36 |
 
-The search time meets the specification's 3.0 ns limit at every corner but misses the 2.2 ns stretch at sf_cold. The residual current is at most 0.49 uA a word, against the 2 uA limit.
+The search time meets the specification's 3.0 ns limit at every corner but misses the 2.2 ns stretch at sf_cold. The residual current is at most 0.49 uA a word, against the 2 uA limit. Before the latch foot was added, the same bench gave search times 0.01 to 0.03 ns shorter and the same decisions.
 
-Five mismatch samples were run at ss, 1.0 V, at each temperature end (core, schematic, 2026-12-22). All ten made no wrong decision. At -20 C the search time was 1.99 to 2.21 ns, SP peaked at 28 to 75 mV, and the race margin, taken as above, was 0.40 to 0.95 ns. At 85 C the search time was 2.30 to 2.64 ns, SP peaked at 33 to 36 mV, and the margin was 0.73 to 1.47 ns. The 50-sample run of the mismatch row was not made here.
+Five mismatch samples were run at ss, 1.0 V, at each temperature end (core, schematic, 2026-12-22, before the latch foot). All ten made no wrong decision. At -20 C the search time was 1.99 to 2.21 ns, SP peaked at 28 to 75 mV, and the race margin, taken as above, was 0.40 to 0.95 ns. At 85 C the search time was 2.30 to 2.64 ns, SP peaked at 33 to 36 mV, and the margin was 0.73 to 1.47 ns. The full 50-sample run is in the note on late match decisions in the hot mismatch samples.
 
 ## Sizing attempts
 
