@@ -11,6 +11,18 @@ The mismatch row was run in full on the schematic (core bench, ss, 1.0 V, 50 sam
 
 Each of these words decides both matches right, but late. SP rises 2.35 to 2.65 ns after SEARCH_EN, and MM falls through half VDD at the encoder input after the 6.0 ns point of the cycle, where the bench takes every decision as final. The bench inverter puts the SEARCH_EN crossing nearly 0.2 ns after 3.0 ns, so a search time above about 2.8 ns already misses that point. Every single-bit mismatch in these samples decided in time (MISMATCH at 1.97 to 2.16 ns).
 
+## Rerun on the footed latch
+
+The 50 samples at 85 C were rerun after the DMLSA latch got its SEN-gated foot (core bench, ss, 1.0 V, 85 C, schematic, 2026-12-22, run folder build/run/me_core_mc85). Three samples still count 2 late decisions each, and the search time over the 50 samples runs from 2.23 to 3.16 ns.
+
+| Sample (85 C) | Worst search time (ns) | Match decision, SP (ns after SEARCH_EN) | V_D (mV) |
+|---|---|---|---|
+| 41 | 3.16 | 2.70 | 472 |
+| 6 | 3.06 | 2.64 | 465 |
+| 23 | 2.89 | 2.42 | 465 |
+
+The -20 C samples were not rerun on the footed latch.
+
 ## Cause
 
 This is the open third sizing condition of the DMLSA. The match side trips on ML's slow final approach to its ceiling (V_D of 463 to 471 mV in these samples), so a small shift of the ML ceiling or of the D-side trip moves the match decision by hundreds of picoseconds. At 85 C the slow corner's NMOS charge path and match switch are weaker still, and the slowest samples are those whose ML approaches its trip level most slowly, not simply those with the highest V_D.
