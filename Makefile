@@ -18,7 +18,7 @@ corner_fs := fs_cold
 SIM_CORNER := $(or $(corner_$(CORNER)),$(CORNER))
 SIM_AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all test unit signoff pending sim mc clean
+.PHONY: all test unit signoff pending sim mc decks clean
 
 all: encoder
 
@@ -52,6 +52,12 @@ sim: encoder
 mc: encoder
 	$(SIGNOFF) sim $(CONFIG) core --corner ss_cold $(if $(VDD),--at vdd=$(VDD)) -j $(JOBS)
 	$(SIGNOFF) sim $(CONFIG) cell_write --corner ss_cold,sf_cold $(if $(VDD),--at vdd=$(VDD)) -j $(JOBS)
+
+# rewrite the generated macro netlist and its testbenches
+decks: encoder
+	$(PYTHON) scripts/write_macro_cell.py
+	$(PYTHON) scripts/write_macro_bench.py
+	$(PYTHON) scripts/write_energy_bench.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,72 @@
+# Search energy testbench
+
+The energy testbench (`benches/energy.sp`) runs the whole macro with a random stored pattern and random keys, both drawn once with a fixed seed and written into the deck. The pattern is set by `.ic` together with every MM latch at 0, and each of these nodes is read at the first time point. PRE_N stays low and every write and read control stays idle. MLRST is high from the start, for the reason given in "Macro level and its testbench".
+
+Cycle 0 starts up, cycle 1 is a warm-up search that is discarded, and cycles 2 to 7 are six judged searches of 10 ns each. The energy is taken over whole cycles, 20 to 80 ns, and divided by 6 and by 256 for `fj_per_bit`.
+
+Every load sits on a measured supply: the macro on VMACRO, the search-data drivers on VSD, the MLRST and SEARCH_EN drivers on VCTL, the clock, enable and reset drivers on VCLK, and the idle write and read drivers on VIDLE. The output loads have their own supply, which is not counted. The testbench also prints `decision_errors`, the MM lines that disagree with the key at the end of each judged search (not part of the figure).
+
+## How the total is split
+
+The macro has one VDD, so its parts cannot be taken from separate supplies. Each part is instead VDD times the charge that flows through the channels of its PMOS pull-ups, that is every PMOS with its source on VDD, taken from the model's `ids`.
+
+| Part | What it contains |
+|---|---|
+| SL drivers | pull-ups of the 16 search-line drivers, and the search-data drivers' supply |
+| ML and SML | the charge that MN1 passes into ML, which also fills SML through the match switches |
+| DMLSA internal nodes | every other DMLSA pull-up (MP1 included), less the ML and SML charge |
+| pair and sink | the tail MP4, which conducts only from SEARCH to the decision |
+| MLRST and SEARCH_EN lines, reset devices | pull-ups of the match-line reset, and the MLRST and SEARCH_EN drivers' supply |
+| MM hold stages and MM lines | pull-ups of the hold stages |
+| encoder and clock | pull-ups of the encoder's cells, and the clock, enable and reset drivers' supply |
+| remainder | total less the parts: junction and gate charge drawn straight from VDD, and leakage |
+
+The device lists in the deck follow the leaf cells and `build/moucam_encoder.sp`. A device that is no longer there counts in `missing_devices`, and the parts are then not printed, while `fj_per_bit` still comes from the supplies. Device names change on an extracted core, so the split must be run on the schematic there. A pull-up that is added to a cell and not to the lists ends up in the remainder. A missing supply current counts in `missing_supplies` and, like a wrong start state, sets `fj_per_bit` to 1000.
+
+## Results
+
+Energy testbench, tt (1.2 V, 27 C), schematic, nominal models, run 2026-12-22, on two netlists. The first has the DMLSA and hold stage as first sized on 2026-12-22. The second is the current DMLSA, in which the KP latch device has a foot switched by SEN, so the reset pull-up on KP no longer fights it, and that pull-up is 0.3 um wide. The budget column is the search-energy budget of the moucam architecture (section Budgets). In both runs the start state was right (`start_errors` 0), no supply or device was missing, and every word mismatched every judged key as expected (`decision_errors` 0).
+
+| Part | Sized DMLSA (fJ per search) | With the latch foot (fJ per search) | Budget (fJ per search) |
+|---|---|---|---|
+| SL drivers | 421.7 | 421.5 | 400 |
+| ML and SML | 508.4 | 510.8 | 440 |
+| DMLSA internal nodes | 373.4 | 372.9 | 240 |
+| pair and sink | 164.6 | 167.0 | 140 |
+| MLRST and SEARCH_EN lines, reset devices | 532.3 | 376.6 | 190 |
+| MM hold stages and MM lines | 0.1 | 0.1 | 60 |
+| encoder and clock | 162.6 | 163.2 | 150 |
+| remainder | 3.3 | 3.6 | |
+| Total | 2166.2 (8.46 fJ/bit) | 2015.8 (7.87 fJ/bit) | 1620 (6.3 fJ/bit) |
+
+Both are over the specification's limit of 7 fJ/bit/search (1792 fJ per search), by 374 fJ and 224 fJ. On the sized DMLSA the reset part was the largest excess. The KP pull-up of the reset (XRKP) alone drew 269 fJ, about 14 fC a word, several times what the few femtofarads on KP need, which pointed to XRKP fighting the KP latch device XMN3 in every word that mismatched until MISMATCH fell. With the latch foot and the narrower pull-up, the reset part falls by 156 fJ. The remaining excess is spread over ML and SML, the DMLSA nodes, the reset lines and the search-line drivers. The analysis took 387 s and 450 s in two runs on the first netlist and 489 s on the second, against the 5 minutes budgeted.
+
+A copy of the testbench that integrates each device type over the 16 words gave these figures on the first netlist (fJ per search, same date):
+
+| Device (16 words) | Node it drives | fJ per search |
+|---|---|---|
+| XRKP, reset | KP | 269.3 |
+| XSN1, reset | SEN | 56.2 |
+| XRI1, reset | MLRST inverted | 36.4 |
+| XEI1, reset | SEARCH_EN inverted | 32.5 |
+| MP1, DMLSA | x, then ML and SML through MN1 | 508.6 |
+| XMI1, DMLSA | MISMATCH | 110.6 |
+| XSG1, DMLSA | SEARCH | 96.4 |
+| XMPK, DMLSA | KP keeper | 48.0 |
+| XMPR, DMLSA | d | 45.4 |
+| XSI1, DMLSA | SEN inverted | 40.8 |
+| XSB1, DMLSA | SEARCH inverted | 30.1 |
+| XSP1, DMLSA | SP | 1.8 |
+| MLRST and SEARCH_EN drivers | the two lines | 138.0 |
+| search-data drivers | SD inputs | 65.1 |
+| clock, enable and reset drivers | encoder inputs | 42.6 |
+
+## Failures met
+
+### Unsigned channel current
+
+The first split used `ids` as it comes, and its parts added up to 297 fJ more than the total (tt, on an earlier working copy of the DMLSA, 2026-12-22). A copy of the macro with a separate supply for each part showed the search-line drivers at 422 fJ against 557 fJ from `ids`. The PSP model reports `ids` as a magnitude, with source and drain swapped internally when the drain is above the source. During each search about 54 fC a cycle flows back into the search-line drivers' supply over the 16 columns, and the unsigned `ids` counted it as drawn. Each current now takes its sign from the voltages of its two nodes. A split-supply copy run with that change (on a later working copy of the DMLSA and hold stage) agreed with the parts within 1 fJ for the SL drivers, the reset and the encoder, and within 15 fJ for the DMLSA supply, which carries the DMLSA, ML and SML, and pair parts together. The remainder of the testbench is now 3 fJ.
+
+### A failed vector kept its old value
+
+When a device vector is missing, ngspice keeps the previous value of the vector that the deck computes from it, so the integral succeeded on a stale current and the missing count stayed at 0. This was seen when the hold stage was rebuilt under a running copy (1077 fJ in the MM part). The computed vector is now deleted after each device, so a missing device makes its integral fail and counts in `missing_devices`.
