@@ -51,4 +51,47 @@ make
 
 ## Results
 
-Every figure below is from the schematic, on nominal models unless a sample count is given. The rows of the specification still open are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads) on nominal models unless a sample count is given, from `signoff sim` runs of the named testbench on 2026-12-22 with the DMLSA as committed (latch foot gated by SEN). The core is not drawn yet, so the rows that the specification takes on the extracted core are shown on the schematic. Rows still open are listed in `signoff/pending`.
+
+| Row | Limit | Result | Testbench and corners |
+|---|---|---|---|
+| Whole macro writes, reads and searches | 0 errors | 0 errors at every corner | macro, tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Search time, SEARCH_EN to MM at the encoder input | 3.0 ns | 2.29 ns worst (sf_cold) | core, five corners |
+| Search time, stretch | 2.2 ns | 2.29 ns at sf_cold, missed | core, five corners |
+| Search energy | 7 fJ/bit/search | 7.87 fJ/bit/search, open | energy, tt |
+| Residual current 2 ns after the decision | 2 uA a word | 0.49 uA (ff_hot) | core, five corners |
+| Self-disable holds (no extra edge) | 0 edges | 0 at every corner | core, five corners |
+| Start-up with the latch set wrong | 0 errors | 0 at every corner | startup, five corners |
+| Wrong decisions over mismatch samples | 0 | 0 of 50 at -20 C (before the latch foot), 3 of 50 late at 85 C, open | core, ss, 1.0 V, 50 samples at each end |
+| Cell write margin, mean less 4 sigma | 100 mV | 152 mV (ss_cold), 117 mV (sf_cold) | cell_write, 50 samples at each corner |
+| Read bitline after 3 us of searches | 1.19 V | 1.320 V (ff_hot) | rbl_idle, ff_hot |
+| Read-sense current after 3 us of searches | 1 uA | 0.015 uA (ff_hot) | rbl_idle, ff_hot |
+| Model against the core | 10% | not built | |
+| Priority encoder bench, reset test and flow | 0 failures, no negative slack | not built | |
+
+The core testbench at each corner (search time from SEARCH_EN to MM at the encoder input, worst of a full match, a far single-bit mismatch and a near one, each following a search with the opposite result):
+
+| Corner | Search time (ns) | V_K on SML (mV) | V_D on ML (mV) | Residual (uA) | SP peak, far-bit mismatch (mV) | Wrong decisions |
+|---|---|---|---|---|---|---|
+| tt | 1.31 | 502 | 649 | 0.32 | 38 | 0 |
+| ss_cold | 2.14 | 302 | 412 | 0.15 | 28 | 0 |
+| ff_hot | 1.38 | 687 | 854 | 0.49 | 65 | 0 |
+| sf_cold | 2.29 | 351 | 454 | 0.29 | 35 | 0 |
+| fs_cold | 1.47 | 325 | 461 | 0.15 | 27 | 0 |
+
+The cell write margin figures are means of 221.1 mV (sigma 17.2 mV) at ss_cold and 186.3 mV (sigma 17.3 mV) at sf_cold.
+
+## Run times
+
+One ngspice run uses one thread. These are ngspice's analysis times from the runs above, with other runs sharing the machine.
+
+| Testbench | Corner | CPU time (s) |
+|---|---|---|
+| macro | tt | 1787 |
+| macro | ss_cold, ff_hot, sf_cold, fs_cold | 1519, 1750, 1647, 1577 |
+| energy | tt | 489 |
+| core | each corner | 36 to 42 |
+
+## Documents
+
+The design review table is in `doc/design_review.rst`. Each design failure met so far, with its cause and fix, is a short note in `doc/notes/`.

@@ -25,21 +25,23 @@ The device lists in the deck follow the leaf cells and `build/moucam_encoder.sp`
 
 ## Results
 
-Energy testbench, tt (1.2 V, 27 C), schematic, nominal models, run 2026-12-22, on two netlists. The first has the DMLSA and hold stage as first sized on 2026-12-22. The second is the current DMLSA, in which the KP latch device has a foot switched by SEN, so the reset pull-up on KP no longer fights it, and that pull-up is 0.3 um wide. The budget column is the search-energy budget of the moucam architecture (section Budgets). In both runs the start state was right (`start_errors` 0), no supply or device was missing, and every word mismatched every judged key as expected (`decision_errors` 0).
+Energy testbench, tt (1.2 V, 27 C), schematic, nominal models, run 2026-12-22 on the DMLSA with its SEN-gated latch foot. The budget column is the search-energy budget of the moucam architecture (section Budgets). The start state was right (`start_errors` 0), no supply or device was missing, and every word mismatched every judged key as expected (`decision_errors` 0). The analysis took 489 s, against the 5 minutes budgeted.
 
-| Part | Sized DMLSA (fJ per search) | With the latch foot (fJ per search) | Budget (fJ per search) |
-|---|---|---|---|
-| SL drivers | 421.7 | 421.5 | 400 |
-| ML and SML | 508.4 | 510.8 | 440 |
-| DMLSA internal nodes | 373.4 | 372.9 | 240 |
-| pair and sink | 164.6 | 167.0 | 140 |
-| MLRST and SEARCH_EN lines, reset devices | 532.3 | 376.6 | 190 |
-| MM hold stages and MM lines | 0.1 | 0.1 | 60 |
-| encoder and clock | 162.6 | 163.2 | 150 |
-| remainder | 3.3 | 3.6 | |
-| Total | 2166.2 (8.46 fJ/bit) | 2015.8 (7.87 fJ/bit) | 1620 (6.3 fJ/bit) |
+| Part | Measured (fJ per search) | Budget (fJ per search) |
+|---|---|---|
+| SL drivers | 421.5 | 400 |
+| ML and SML | 510.8 | 440 |
+| DMLSA internal nodes | 372.9 | 240 |
+| pair and sink | 167.0 | 140 |
+| MLRST and SEARCH_EN lines, reset devices | 376.6 | 190 |
+| MM hold stages and MM lines | 0.1 | 60 |
+| encoder and clock | 163.2 | 150 |
+| remainder | 3.6 | |
+| Total | 2015.8 (7.87 fJ/bit) | 1620 (6.3 fJ/bit) |
 
-Both are over the specification's limit of 7 fJ/bit/search (1792 fJ per search), by 374 fJ and 224 fJ. On the sized DMLSA the reset part was the largest excess. The KP pull-up of the reset (XRKP) alone drew 269 fJ, about 14 fC a word, several times what the few femtofarads on KP need, which pointed to XRKP fighting the KP latch device XMN3 in every word that mismatched until MISMATCH fell. With the latch foot and the narrower pull-up, the reset part falls by 156 fJ. The remaining excess is spread over ML and SML, the DMLSA nodes, the reset lines and the search-line drivers. The analysis took 387 s and 450 s in two runs on the first netlist and 489 s on the second, against the 5 minutes budgeted.
+The figure is over the specification's limit of 7 fJ/bit/search (1792 fJ per search) by 224 fJ, and every part but the MM stages is over its budget line. The MM part is near zero because a random key mismatches every word, so no MM line moves.
+
+The first run, on the DMLSA before the latch foot, gave 2166 fJ a search (8.46 fJ/bit). Its reset part was 532 fJ, of which the KP pull-up of the reset (XRKP) drew 269 fJ while fighting the latch device MN3 in every mismatching word. The note on the KP reset crowbar gives the fix.
 
 A copy of the testbench that integrates each device type over the 16 words gave these figures on the first netlist (fJ per search, same date):
 

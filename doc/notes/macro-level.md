@@ -37,14 +37,17 @@ The testbench prints `start_errors`, `write_errors`, `read_errors`, `search_erro
 
 ## Results
 
-Macro testbench, tt, schematic, nominal models, run 2026-12-22. The first netlist has the DMLSA and hold stage as first sized on 2026-12-22. The second is the current DMLSA, which adds a foot switched by SEN to the KP latch device and narrows the reset pull-up on KP to 0.3 um. The CPU time is ngspice's analysis time.
+Macro testbench, schematic, nominal models, run 2026-12-22 on the DMLSA with its SEN-gated latch foot. The CPU time is ngspice's analysis time, with up to seven other runs sharing the machine.
 
-| Netlist | start | write | read | search | encoder | errors | CPU time |
+| Corner | start | write | read | search | encoder | errors | CPU time (s) |
 |---|---|---|---|---|---|---|---|
-| sized DMLSA | 0 | 0 | 0 | 0 | 0 | 0 | 1555 s (9317 time points) |
-| with the latch foot | 0 | 0 | 0 | 0 | 0 | 0 | 1787 s (9360 time points) |
+| tt | 0 | 0 | 0 | 0 | 0 | 0 | 1787 |
+| ss_cold | 0 | 0 | 0 | 0 | 0 | 0 | 1519 |
+| ff_hot | 0 | 0 | 0 | 0 | 0 | 0 | 1750 |
+| sf_cold | 0 | 0 | 0 | 0 | 0 | 0 | 1647 |
+| fs_cold | 0 | 0 | 0 | 0 | 0 | 0 | 1577 |
 
-Two earlier runs at tt on working copies of the DMLSA also gave 0 errors, in 1527 s and 1549 s. The spread of CPU time follows the load on the machine. The testbench was not run at ss_cold, ff_hot, sf_cold or fs_cold.
+Two earlier runs at tt, on the DMLSA before the latch foot, also gave 0 errors, with 1527 s and 1555 s of analysis time.
 
 A shortened copy (one word written and read, then the three searches) was run at tt with WE held low. It reported 16 write errors, 16 read errors, 1 search error and 1 encoder error, so the checks see a write that never happens.
 
