@@ -46,7 +46,7 @@ The plan was reviewed before design work, by reading and hand calculation, and a
      - Search energy at tt with every load counted comes to about 7.5 fJ/bit, over the 7 fJ/bit limit.
      - major
      - PRE_N asserts only in write and read cycles, MM holds through the reset, the pair is off during the reset, and the budget lists every load (1620 fJ a search after finding 20).
-     - energy bench, which prints each budget line; row search_energy
+     - energy bench, which prints each budget line; row search_energy, still open at 7.87 fJ/bit on the schematic
    * - 8
      - After layout. An unlisted moucam_core could never get its layout key, so the rows taken on the extracted core would be judged on the schematic.
      - major
@@ -81,7 +81,7 @@ The plan was reviewed before design work, by reading and hand calculation, and a
      - A table written once and then only searched. With PRE_N asserted only in write and read cycles, every RBL floats at its sense inverter, drifts to mid-rail at ff_hot, and draws microamps through each inverter, while a ten-cycle energy bench never sees it.
      - major
      - PRE_N stays low in every search and idle cycle and releases only in write and read cycles.
-     - rbl_idle bench (a long search-only run at ff_hot); energy bench with PRE_N low throughout
+     - rbl_idle bench (3 us of searches only at ff_hot), rows rbl_idle_level and rbl_idle_current; energy bench with PRE_N low throughout
    * - 15
      - MM latches that power up at 1 and cells written only once. A word that makes no decision keeps MM at 1, which the first search expects, and a write driver that cannot write a 0 over a 1 passes.
      - major
@@ -96,7 +96,7 @@ The plan was reviewed before design work, by reading and hand calculation, and a
      - Far single-bit mismatch at ss_cold after a match. SML leads ML to its trip level by 0.15 to 0.2 ns, but KP needs up to 0.4 ns to regenerate, so a fast D-to-SP path can raise SP first and report a match.
      - blocker
      - The second sizing condition is a timing condition on the two decisions, held at all five corners and over the mismatch samples. The match side is slowed where it fails.
-     - core bench figure sp_peak_mv in the far-bit search; row mismatch_decisions
+     - core bench figure sp_peak_mv in the far-bit search; row mismatch_decisions, still open (three hot samples decide a match late)
    * - 18
      - Macro bench after layout, with a dead MISMATCH planted in one word. The .ic on the MM latch and on cells 0 to 3 is dropped with a warning, and the first search can pass on the operating point.
      - major
