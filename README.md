@@ -62,7 +62,7 @@ Every figure below comes from the schematic (transistors with junction areas and
 | Residual current 2 ns after the decision | 2 uA a word | 0.49 uA (ff_hot) | core, five corners |
 | Self-disable holds (no extra edge) | 0 edges | 0 at every corner | core, five corners |
 | Start-up with the latch set wrong | 0 errors | 0 at every corner | startup, five corners |
-| Wrong decisions over mismatch samples | 0 | 0 of 50 at -20 C (before the latch foot), 3 of 50 late at 85 C, open | core, ss, 1.0 V, 50 samples at each end |
+| Wrong decisions over mismatch samples | 0 | 0 of 50 at -20 C, 3 of 50 late at 85 C, open | core, ss, 1.0 V, 50 samples at each end |
 | Cell write margin, mean less 4 sigma | 100 mV | 152 mV (ss_cold), 117 mV (sf_cold) | cell_write, 50 samples at each corner |
 | Read bitline after 3 us of searches | 1.19 V | 1.320 V (ff_hot) | rbl_idle, ff_hot |
 | Read-sense current after 3 us of searches | 1 uA | 0.015 uA (ff_hot) | rbl_idle, ff_hot |
@@ -82,6 +82,9 @@ The core testbench at each corner (search time from SEARCH_EN to MM at the encod
 The cell write margin figures are means of 221.1 mV (sigma 17.2 mV) at ss_cold and 186.3 mV (sigma 17.3 mV) at sf_cold.
 
 ## Run times
+
+A whole `make test` on a clean clone (2026-12-22, 8 cores) ended in SIGNOFF OPEN, with the spec check taking 1516 s. It reproduced every figure above, and the open items are exactly those in `signoff/pending`.
+
 
 One ngspice run uses one thread. These are ngspice's analysis times from the runs above, with other runs sharing the machine.
 
