@@ -4,15 +4,15 @@
 
 * search gate: SEARCH = SEN and not SP and not MISMATCH
 XSI1 senb SEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum inverter, 2x PMOS
-XSI2 senb SEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSI2 senb SEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum: one gate load
 XSG1 s1 senb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.38u  $ 3-high stack: 4x
-XSG2 s2 SP s1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.38u pd=0.38u
-XSG3 search MISMATCH s2 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.38u pd=1.88u
+XSG2 s2 SP s1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.38u pd=0.38u  $ same as XSG1 in the stack
+XSG3 search MISMATCH s2 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.38u pd=1.88u  $ same as XSG1 in the stack
 XSG4 search senb VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum: parallel pull-downs of the NOR
-XSG5 search SP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSG6 search MISMATCH VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSG5 search SP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum, as XSG4
+XSG6 search MISMATCH VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum, as XSG4
 XSB1 searchb search VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives the tail gate only
-XSB2 searchb search VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSB2 searchb search VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum: half the PMOS
 
 * ML charge path
 XMP1 x MISMATCH VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.38u  $ as wide as MN1: never limits the charge
@@ -38,7 +38,7 @@ XMN2L n2 VDD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0285p ad=0.051p ps=0.38u pd=
 XMN3 KP MISMATCH n3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.38u pd=1.28u  $ regenerates and holds; 0.3 um pair in series as strong as one minimum device
 XMN3F n3 SEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.38u  $ foot: off from SEARCH_EN falling to the end of the reset
 XMI1 MISMATCH KP VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2x: trips at 0.45 V at fs_cold, 0.3 V below KP at rest
-XMI2 MISMATCH KP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMI2 MISMATCH KP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum: keeps the trip point high
 
 * KP keeper
 * After a match the keeper current flows on through MP3, the tail node and MP2 into the held d
@@ -49,8 +49,8 @@ XMPKL KP VSS kl VDD sg13_lv_pmos w=0.15u l=6u as=0.0285p ad=0.051p ps=0.38u pd=0
 
 * match output: SP = not (MISMATCH or d)
 XSP1 p1 MISMATCH VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.38u  $ 2x for the two-high stack
-XSP2 SP d p1 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.38u pd=1.28u
+XSP2 SP d p1 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.38u pd=1.28u  $ same as XSP1 in the stack
 XSP3 SP MISMATCH VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum: parallel pull-downs of the NOR
-XSP4 SP d VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSP4 SP d VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum, as XSP3
 
 .ends moucam_dmlsa

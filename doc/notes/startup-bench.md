@@ -65,6 +65,9 @@ To show that the testbench catches the fault it was written for, it was rerun at
 
 ## Simulation settings
 
+The first run of the earlier version of the testbench on the footed latch stopped at ff_hot with 'timestep too small' near node pre_n, 1.064 us into the run (startup, ff_hot, schematic, 2026-12-22). At the other four corners that run failed its state check instead. After the bench device was kept on until SEN first rises, the run at ff_hot completed with 0 errors. The cause of the step failure was not found, so a future change to the word may bring it back.
+
+
 The transient step is capped at 1 ns. With the cap at 50 ps the ramp alone took 373 s of CPU time at tt. With the cap at 0.1 ns the figures at tt agreed with the 1 ns run within 10 ps and 0.3 uA.
 
 The first run named cell nodes as `xw.xb$bit.q` inside a loop, which ngspice reads as a variable called `bit.q`, and every write check failed on a missing vector. The deck now writes `xw.xb{$bit}.q`.
