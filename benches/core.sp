@@ -11,6 +11,21 @@ XP out in vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.
 XN out in vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends bench_inverter
 
+* one column: search-line driver, write driver, read bitline held high, and the column wires
+* The read bitlines are held high as by their precharge, which is on in every search cycle.
+* Each line carries 12.8 fF of wire and about 2 fF of the other 15 words' junctions. SL and
+* SLB also carry those words' XOR inputs.
+.subckt bench_column sd d we pre_n bl blb sl slb rbl vdrv
+XSL sd sl slb vdrv 0 moucam_sldrv
+XWR d we pre_n bl blb vdrv 0 moucam_wrdrv
+XRD 0 rbl vdrv 0 bench_inverter
+CSL sl 0 26f
+CSLB slb 0 26f
+CBL bl 0 15f
+CBLB blb 0 15f
+CRBL rbl 0 15f
+.ends bench_column
+
 * power the word alone from VWORD
 VWORD vword 0 {vdd}
 VDRV vdrv 0 {vdd}
@@ -30,10 +45,18 @@ XIWE wl_in we vdrv 0 bench_inverter
 XIWL wl_in wl vdrv 0 bench_inverter
 XIRWL vdrv rwl vdrv 0 bench_inverter
 
-* load the control lines with their wires, and SEARCH_EN and MLRST also with the gates of the
-* other 15 words at 1.6 fF per um
-CEN search_en 0 20f
-CRST mlrst 0 54f
+* make SEN, SENB and MLRSTB as the array edge does
+XCTRL mlrst search_en sen senb mlrstb vdrv 0 moucam_ctrl
+
+* load the control lines with their wires, and the lines across the array also with the
+* gates of the other 15 words at 1.6 fF per um of gate width
+* MLRST 0.7 um, MLRSTB 0.3 um, SEN 0.45 um and SENB 0.75 um a word, each on 12.8 fF of wire.
+* SEARCH_EN only reaches the control block.
+CEN search_en 0 4f
+CRST mlrst 0 30f
+CRSTB mlrstb 0 20f
+CSEN sen 0 24f
+CSENB senb 0 31f
 CWL wl 0 16f
 CRWL rwl 0 16f
 CPRE pre_n 0 16f
@@ -58,141 +81,26 @@ VDZERO d_zero_in 0 PWL(0 0 10n 0 10.08n {vdd})
 XIDONE d_one_in d_one vdrv 0 bench_inverter
 XIDZERO d_zero_in d_zero vdrv 0 bench_inverter
 
-* place the column periphery and the column wires
-* The read bitlines are held high as by their precharge, which is on in every search cycle.
-* Each line carries 12.8 fF of wire and about 2 fF of the other 15 words' junctions. SL and SLB also
-* carry those words' XOR inputs.
-XSL0 sd0 sl0 slb0 vdrv 0 moucam_sldrv
-XWR0 d_zero we pre_n bl0 blb0 vdrv 0 moucam_wrdrv
-XRD0 0 rbl0 vdrv 0 bench_inverter
-CSL0 sl0 0 26f
-CSLB0 slb0 0 26f
-CBL0 bl0 0 15f
-CBLB0 blb0 0 15f
-CRBL0 rbl0 0 15f
-XSL1 sd_zero sl1 slb1 vdrv 0 moucam_sldrv
-XWR1 d_zero we pre_n bl1 blb1 vdrv 0 moucam_wrdrv
-XRD1 0 rbl1 vdrv 0 bench_inverter
-CSL1 sl1 0 26f
-CSLB1 slb1 0 26f
-CBL1 bl1 0 15f
-CBLB1 blb1 0 15f
-CRBL1 rbl1 0 15f
-XSL2 sd_one sl2 slb2 vdrv 0 moucam_sldrv
-XWR2 d_one we pre_n bl2 blb2 vdrv 0 moucam_wrdrv
-XRD2 0 rbl2 vdrv 0 bench_inverter
-CSL2 sl2 0 26f
-CSLB2 slb2 0 26f
-CBL2 bl2 0 15f
-CBLB2 blb2 0 15f
-CRBL2 rbl2 0 15f
-XSL3 sd_one sl3 slb3 vdrv 0 moucam_sldrv
-XWR3 d_one we pre_n bl3 blb3 vdrv 0 moucam_wrdrv
-XRD3 0 rbl3 vdrv 0 bench_inverter
-CSL3 sl3 0 26f
-CSLB3 slb3 0 26f
-CBL3 bl3 0 15f
-CBLB3 blb3 0 15f
-CRBL3 rbl3 0 15f
-XSL4 sd_one sl4 slb4 vdrv 0 moucam_sldrv
-XWR4 d_one we pre_n bl4 blb4 vdrv 0 moucam_wrdrv
-XRD4 0 rbl4 vdrv 0 bench_inverter
-CSL4 sl4 0 26f
-CSLB4 slb4 0 26f
-CBL4 bl4 0 15f
-CBLB4 blb4 0 15f
-CRBL4 rbl4 0 15f
-XSL5 sd_one sl5 slb5 vdrv 0 moucam_sldrv
-XWR5 d_one we pre_n bl5 blb5 vdrv 0 moucam_wrdrv
-XRD5 0 rbl5 vdrv 0 bench_inverter
-CSL5 sl5 0 26f
-CSLB5 slb5 0 26f
-CBL5 bl5 0 15f
-CBLB5 blb5 0 15f
-CRBL5 rbl5 0 15f
-XSL6 sd_zero sl6 slb6 vdrv 0 moucam_sldrv
-XWR6 d_zero we pre_n bl6 blb6 vdrv 0 moucam_wrdrv
-XRD6 0 rbl6 vdrv 0 bench_inverter
-CSL6 sl6 0 26f
-CSLB6 slb6 0 26f
-CBL6 bl6 0 15f
-CBLB6 blb6 0 15f
-CRBL6 rbl6 0 15f
-XSL7 sd_zero sl7 slb7 vdrv 0 moucam_sldrv
-XWR7 d_zero we pre_n bl7 blb7 vdrv 0 moucam_wrdrv
-XRD7 0 rbl7 vdrv 0 bench_inverter
-CSL7 sl7 0 26f
-CSLB7 slb7 0 26f
-CBL7 bl7 0 15f
-CBLB7 blb7 0 15f
-CRBL7 rbl7 0 15f
-XSL8 sd_zero sl8 slb8 vdrv 0 moucam_sldrv
-XWR8 d_zero we pre_n bl8 blb8 vdrv 0 moucam_wrdrv
-XRD8 0 rbl8 vdrv 0 bench_inverter
-CSL8 sl8 0 26f
-CSLB8 slb8 0 26f
-CBL8 bl8 0 15f
-CBLB8 blb8 0 15f
-CRBL8 rbl8 0 15f
-XSL9 sd_one sl9 slb9 vdrv 0 moucam_sldrv
-XWR9 d_one we pre_n bl9 blb9 vdrv 0 moucam_wrdrv
-XRD9 0 rbl9 vdrv 0 bench_inverter
-CSL9 sl9 0 26f
-CSLB9 slb9 0 26f
-CBL9 bl9 0 15f
-CBLB9 blb9 0 15f
-CRBL9 rbl9 0 15f
-XSL10 sd_zero sl10 slb10 vdrv 0 moucam_sldrv
-XWR10 d_zero we pre_n bl10 blb10 vdrv 0 moucam_wrdrv
-XRD10 0 rbl10 vdrv 0 bench_inverter
-CSL10 sl10 0 26f
-CSLB10 slb10 0 26f
-CBL10 bl10 0 15f
-CBLB10 blb10 0 15f
-CRBL10 rbl10 0 15f
-XSL11 sd_one sl11 slb11 vdrv 0 moucam_sldrv
-XWR11 d_one we pre_n bl11 blb11 vdrv 0 moucam_wrdrv
-XRD11 0 rbl11 vdrv 0 bench_inverter
-CSL11 sl11 0 26f
-CSLB11 slb11 0 26f
-CBL11 bl11 0 15f
-CBLB11 blb11 0 15f
-CRBL11 rbl11 0 15f
-XSL12 sd_one sl12 slb12 vdrv 0 moucam_sldrv
-XWR12 d_one we pre_n bl12 blb12 vdrv 0 moucam_wrdrv
-XRD12 0 rbl12 vdrv 0 bench_inverter
-CSL12 sl12 0 26f
-CSLB12 slb12 0 26f
-CBL12 bl12 0 15f
-CBLB12 blb12 0 15f
-CRBL12 rbl12 0 15f
-XSL13 sd_zero sl13 slb13 vdrv 0 moucam_sldrv
-XWR13 d_zero we pre_n bl13 blb13 vdrv 0 moucam_wrdrv
-XRD13 0 rbl13 vdrv 0 bench_inverter
-CSL13 sl13 0 26f
-CSLB13 slb13 0 26f
-CBL13 bl13 0 15f
-CBLB13 blb13 0 15f
-CRBL13 rbl13 0 15f
-XSL14 sd_one sl14 slb14 vdrv 0 moucam_sldrv
-XWR14 d_one we pre_n bl14 blb14 vdrv 0 moucam_wrdrv
-XRD14 0 rbl14 vdrv 0 bench_inverter
-CSL14 sl14 0 26f
-CSLB14 slb14 0 26f
-CBL14 bl14 0 15f
-CBLB14 blb14 0 15f
-CRBL14 rbl14 0 15f
-XSL15 sd15 sl15 slb15 vdrv 0 moucam_sldrv
-XWR15 d_zero we pre_n bl15 blb15 vdrv 0 moucam_wrdrv
-XRD15 0 rbl15 vdrv 0 bench_inverter
-CSL15 sl15 0 26f
-CSLB15 slb15 0 26f
-CBL15 bl15 0 15f
-CBLB15 blb15 0 15f
-CRBL15 rbl15 0 15f
+* place the 16 columns
+XC0 sd0 d_zero we pre_n bl0 blb0 sl0 slb0 rbl0 vdrv bench_column
+XC1 sd_zero d_zero we pre_n bl1 blb1 sl1 slb1 rbl1 vdrv bench_column
+XC2 sd_one d_one we pre_n bl2 blb2 sl2 slb2 rbl2 vdrv bench_column
+XC3 sd_one d_one we pre_n bl3 blb3 sl3 slb3 rbl3 vdrv bench_column
+XC4 sd_one d_one we pre_n bl4 blb4 sl4 slb4 rbl4 vdrv bench_column
+XC5 sd_one d_one we pre_n bl5 blb5 sl5 slb5 rbl5 vdrv bench_column
+XC6 sd_zero d_zero we pre_n bl6 blb6 sl6 slb6 rbl6 vdrv bench_column
+XC7 sd_zero d_zero we pre_n bl7 blb7 sl7 slb7 rbl7 vdrv bench_column
+XC8 sd_zero d_zero we pre_n bl8 blb8 sl8 slb8 rbl8 vdrv bench_column
+XC9 sd_one d_one we pre_n bl9 blb9 sl9 slb9 rbl9 vdrv bench_column
+XC10 sd_zero d_zero we pre_n bl10 blb10 sl10 slb10 rbl10 vdrv bench_column
+XC11 sd_one d_one we pre_n bl11 blb11 sl11 slb11 rbl11 vdrv bench_column
+XC12 sd_one d_one we pre_n bl12 blb12 sl12 slb12 rbl12 vdrv bench_column
+XC13 sd_zero d_zero we pre_n bl13 blb13 sl13 slb13 rbl13 vdrv bench_column
+XC14 sd_one d_one we pre_n bl14 blb14 sl14 slb14 rbl14 vdrv bench_column
+XC15 sd15 d_zero we pre_n bl15 blb15 sl15 slb15 rbl15 vdrv bench_column
 
 * place the word under test
-XW mlrst search_en mm wl rwl
+XW mlrst mlrstb sen senb mm wl rwl
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
@@ -238,90 +146,18 @@ else
 
 * check that each write flipped the cells of bits 4 to 15
 * Bits 0 to 3 are left out because they lie in the core, whose nodes get extracted names.
+compose data values 0 0 1 1 1 1 0 0 0 1 0 1 1 0 1 0
 let write_errors = 0
-let first = -1
-let stored = -1
-meas tran first find v(xw.xb4.q) at=9.9e-9
-meas tran stored find v(xw.xb4.q) at=19.9e-9
-if abs(first) > vddc/4 or abs(stored - vddc) > vddc/4
-  let write_errors = write_errors + 1
-end
-let first = -1
-let stored = -1
-meas tran first find v(xw.xb5.q) at=9.9e-9
-meas tran stored find v(xw.xb5.q) at=19.9e-9
-if abs(first) > vddc/4 or abs(stored - vddc) > vddc/4
-  let write_errors = write_errors + 1
-end
-let first = -1
-let stored = -1
-meas tran first find v(xw.xb6.q) at=9.9e-9
-meas tran stored find v(xw.xb6.q) at=19.9e-9
-if abs(first - vddc) > vddc/4 or abs(stored) > vddc/4
-  let write_errors = write_errors + 1
-end
-let first = -1
-let stored = -1
-meas tran first find v(xw.xb7.q) at=9.9e-9
-meas tran stored find v(xw.xb7.q) at=19.9e-9
-if abs(first - vddc) > vddc/4 or abs(stored) > vddc/4
-  let write_errors = write_errors + 1
-end
-let first = -1
-let stored = -1
-meas tran first find v(xw.xb8.q) at=9.9e-9
-meas tran stored find v(xw.xb8.q) at=19.9e-9
-if abs(first - vddc) > vddc/4 or abs(stored) > vddc/4
-  let write_errors = write_errors + 1
-end
-let first = -1
-let stored = -1
-meas tran first find v(xw.xb9.q) at=9.9e-9
-meas tran stored find v(xw.xb9.q) at=19.9e-9
-if abs(first) > vddc/4 or abs(stored - vddc) > vddc/4
-  let write_errors = write_errors + 1
-end
-let first = -1
-let stored = -1
-meas tran first find v(xw.xb10.q) at=9.9e-9
-meas tran stored find v(xw.xb10.q) at=19.9e-9
-if abs(first - vddc) > vddc/4 or abs(stored) > vddc/4
-  let write_errors = write_errors + 1
-end
-let first = -1
-let stored = -1
-meas tran first find v(xw.xb11.q) at=9.9e-9
-meas tran stored find v(xw.xb11.q) at=19.9e-9
-if abs(first) > vddc/4 or abs(stored - vddc) > vddc/4
-  let write_errors = write_errors + 1
-end
-let first = -1
-let stored = -1
-meas tran first find v(xw.xb12.q) at=9.9e-9
-meas tran stored find v(xw.xb12.q) at=19.9e-9
-if abs(first) > vddc/4 or abs(stored - vddc) > vddc/4
-  let write_errors = write_errors + 1
-end
-let first = -1
-let stored = -1
-meas tran first find v(xw.xb13.q) at=9.9e-9
-meas tran stored find v(xw.xb13.q) at=19.9e-9
-if abs(first - vddc) > vddc/4 or abs(stored) > vddc/4
-  let write_errors = write_errors + 1
-end
-let first = -1
-let stored = -1
-meas tran first find v(xw.xb14.q) at=9.9e-9
-meas tran stored find v(xw.xb14.q) at=19.9e-9
-if abs(first) > vddc/4 or abs(stored - vddc) > vddc/4
-  let write_errors = write_errors + 1
-end
-let first = -1
-let stored = -1
-meas tran first find v(xw.xb15.q) at=9.9e-9
-meas tran stored find v(xw.xb15.q) at=19.9e-9
-if abs(first - vddc) > vddc/4 or abs(stored) > vddc/4
-  let write_errors = write_errors + 1
+foreach bit 4 5 6 7 8 9 10 11 12 13 14 15
+  let i = $bit
+  let first = -1
+  let stored = -1
+  meas tran first find v(xw.xb{$bit}.q) at=9.9e-9
+  meas tran stored find v(xw.xb{$bit}.q) at=19.9e-9
+  let want = data[i]*vddc
+  if abs(first - vddc + want) > vddc/4 or abs(stored - want) > vddc/4
+    let write_errors = write_errors + 1
+  end
 end
 
 * judge searches 2 to 6

@@ -17,6 +17,21 @@ XP2 Y n VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.1u pd=3.1u
 XN2 Y n VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends benchbuf
 
+* one column: search-line driver, write driver and read sense, each behind a bench buffer
+.subckt bench_column sd_src d_src we pre_n sl slb bl blb rbl q vdrv
+XBSD sd_src sd vdrv 0 benchbuf
+XSL sd sl slb vdrv 0 moucam_sldrv
+XBD d_src d vdrv 0 benchbuf
+XWR d we pre_n bl blb vdrv 0 moucam_wrdrv
+XRD pre_n rbl q vdrv 0 moucam_rdsense
+CSL sl 0 25.6f
+CSLB slb 0 25.6f
+CBL bl 0 12.8f
+CBLB blb 0 12.8f
+CRBL rbl 0 12.8f
+CQ q 0 5f
+.ends bench_column
+
 * ramp every supply from 0 V in 1 us, the word on its own
 * A supply switch or regulator comes up in microseconds or more. A ramp slower than
 * 1 us costs CPU time and changes nothing that is judged, since the latch state that
@@ -52,194 +67,40 @@ VRST rst_in 0 PWL(0 0 {c3+0.76n} 0 {c3+0.84n} {vdd} {c4+2.46n} {vdd} {c4+2.54n} 
 + {c7+0.76n} 0 {c7+0.84n} {vdd} {c7+2.46n} {vdd} {c7+2.54n} 0)
 XBEN en_in search_en vdrv 0 benchbuf
 XBRST rst_in mlrst vdrv 0 benchbuf
-CEN search_en 0 12.8f
-CRST mlrst 0 12.8f
+
+* make SEN, SENB and MLRSTB as the array edge does
+* Each line across the array carries 12.8 fF of wire and the gates of the other 15 words at
+* 1.6 fF per um of gate width, as in the core bench.
+XCTRL mlrst search_en sen senb mlrstb vdrv 0 moucam_ctrl
+CEN search_en 0 4f
+CRST mlrst 0 30f
+CRSTB mlrstb 0 20f
+CSEN sen 0 24f
+CSENB senb 0 31f
 
 * key DA3C until c5, 5A3C in c5, DA3C in c6
 VSD15 sd15_in 0 PWL(0 0 {tramp} {vdd} {c5-0.04n} {vdd} {c5+0.04n} 0 {c6-0.04n} 0 {c6+0.04n} {vdd})
 
-* search-line drivers and lines
-XBSD0 0 sd0 vdrv 0 benchbuf
-XSL0 sd0 sl0 slb0 vdrv 0 moucam_sldrv
-CSL0 sl0 0 25.6f
-CSLB0 slb0 0 25.6f
-XBSD1 0 sd1 vdrv 0 benchbuf
-XSL1 sd1 sl1 slb1 vdrv 0 moucam_sldrv
-CSL1 sl1 0 25.6f
-CSLB1 slb1 0 25.6f
-XBSD2 rail sd2 vdrv 0 benchbuf
-XSL2 sd2 sl2 slb2 vdrv 0 moucam_sldrv
-CSL2 sl2 0 25.6f
-CSLB2 slb2 0 25.6f
-XBSD3 rail sd3 vdrv 0 benchbuf
-XSL3 sd3 sl3 slb3 vdrv 0 moucam_sldrv
-CSL3 sl3 0 25.6f
-CSLB3 slb3 0 25.6f
-XBSD4 rail sd4 vdrv 0 benchbuf
-XSL4 sd4 sl4 slb4 vdrv 0 moucam_sldrv
-CSL4 sl4 0 25.6f
-CSLB4 slb4 0 25.6f
-XBSD5 rail sd5 vdrv 0 benchbuf
-XSL5 sd5 sl5 slb5 vdrv 0 moucam_sldrv
-CSL5 sl5 0 25.6f
-CSLB5 slb5 0 25.6f
-XBSD6 0 sd6 vdrv 0 benchbuf
-XSL6 sd6 sl6 slb6 vdrv 0 moucam_sldrv
-CSL6 sl6 0 25.6f
-CSLB6 slb6 0 25.6f
-XBSD7 0 sd7 vdrv 0 benchbuf
-XSL7 sd7 sl7 slb7 vdrv 0 moucam_sldrv
-CSL7 sl7 0 25.6f
-CSLB7 slb7 0 25.6f
-XBSD8 0 sd8 vdrv 0 benchbuf
-XSL8 sd8 sl8 slb8 vdrv 0 moucam_sldrv
-CSL8 sl8 0 25.6f
-CSLB8 slb8 0 25.6f
-XBSD9 rail sd9 vdrv 0 benchbuf
-XSL9 sd9 sl9 slb9 vdrv 0 moucam_sldrv
-CSL9 sl9 0 25.6f
-CSLB9 slb9 0 25.6f
-XBSD10 0 sd10 vdrv 0 benchbuf
-XSL10 sd10 sl10 slb10 vdrv 0 moucam_sldrv
-CSL10 sl10 0 25.6f
-CSLB10 slb10 0 25.6f
-XBSD11 rail sd11 vdrv 0 benchbuf
-XSL11 sd11 sl11 slb11 vdrv 0 moucam_sldrv
-CSL11 sl11 0 25.6f
-CSLB11 slb11 0 25.6f
-XBSD12 rail sd12 vdrv 0 benchbuf
-XSL12 sd12 sl12 slb12 vdrv 0 moucam_sldrv
-CSL12 sl12 0 25.6f
-CSLB12 slb12 0 25.6f
-XBSD13 0 sd13 vdrv 0 benchbuf
-XSL13 sd13 sl13 slb13 vdrv 0 moucam_sldrv
-CSL13 sl13 0 25.6f
-CSLB13 slb13 0 25.6f
-XBSD14 rail sd14 vdrv 0 benchbuf
-XSL14 sd14 sl14 slb14 vdrv 0 moucam_sldrv
-CSL14 sl14 0 25.6f
-CSLB14 slb14 0 25.6f
-XBSD15 sd15_in sd15 vdrv 0 benchbuf
-XSL15 sd15 sl15 slb15 vdrv 0 moucam_sldrv
-CSL15 sl15 0 25.6f
-CSLB15 slb15 0 25.6f
-
-* write drivers, read senses and column wire
-XBD0 d_fall d0 vdrv 0 benchbuf
-XWR0 d0 we pre_n bl0 blb0 vdrv 0 moucam_wrdrv
-XRD0 pre_n rbl0 q0 vdrv 0 moucam_rdsense
-CBL0 bl0 0 12.8f
-CBLB0 blb0 0 12.8f
-CRBL0 rbl0 0 12.8f
-CQ0 q0 0 5f
-XBD1 d_fall d1 vdrv 0 benchbuf
-XWR1 d1 we pre_n bl1 blb1 vdrv 0 moucam_wrdrv
-XRD1 pre_n rbl1 q1 vdrv 0 moucam_rdsense
-CBL1 bl1 0 12.8f
-CBLB1 blb1 0 12.8f
-CRBL1 rbl1 0 12.8f
-CQ1 q1 0 5f
-XBD2 d_rise d2 vdrv 0 benchbuf
-XWR2 d2 we pre_n bl2 blb2 vdrv 0 moucam_wrdrv
-XRD2 pre_n rbl2 q2 vdrv 0 moucam_rdsense
-CBL2 bl2 0 12.8f
-CBLB2 blb2 0 12.8f
-CRBL2 rbl2 0 12.8f
-CQ2 q2 0 5f
-XBD3 d_rise d3 vdrv 0 benchbuf
-XWR3 d3 we pre_n bl3 blb3 vdrv 0 moucam_wrdrv
-XRD3 pre_n rbl3 q3 vdrv 0 moucam_rdsense
-CBL3 bl3 0 12.8f
-CBLB3 blb3 0 12.8f
-CRBL3 rbl3 0 12.8f
-CQ3 q3 0 5f
-XBD4 d_rise d4 vdrv 0 benchbuf
-XWR4 d4 we pre_n bl4 blb4 vdrv 0 moucam_wrdrv
-XRD4 pre_n rbl4 q4 vdrv 0 moucam_rdsense
-CBL4 bl4 0 12.8f
-CBLB4 blb4 0 12.8f
-CRBL4 rbl4 0 12.8f
-CQ4 q4 0 5f
-XBD5 d_rise d5 vdrv 0 benchbuf
-XWR5 d5 we pre_n bl5 blb5 vdrv 0 moucam_wrdrv
-XRD5 pre_n rbl5 q5 vdrv 0 moucam_rdsense
-CBL5 bl5 0 12.8f
-CBLB5 blb5 0 12.8f
-CRBL5 rbl5 0 12.8f
-CQ5 q5 0 5f
-XBD6 d_fall d6 vdrv 0 benchbuf
-XWR6 d6 we pre_n bl6 blb6 vdrv 0 moucam_wrdrv
-XRD6 pre_n rbl6 q6 vdrv 0 moucam_rdsense
-CBL6 bl6 0 12.8f
-CBLB6 blb6 0 12.8f
-CRBL6 rbl6 0 12.8f
-CQ6 q6 0 5f
-XBD7 d_fall d7 vdrv 0 benchbuf
-XWR7 d7 we pre_n bl7 blb7 vdrv 0 moucam_wrdrv
-XRD7 pre_n rbl7 q7 vdrv 0 moucam_rdsense
-CBL7 bl7 0 12.8f
-CBLB7 blb7 0 12.8f
-CRBL7 rbl7 0 12.8f
-CQ7 q7 0 5f
-XBD8 d_fall d8 vdrv 0 benchbuf
-XWR8 d8 we pre_n bl8 blb8 vdrv 0 moucam_wrdrv
-XRD8 pre_n rbl8 q8 vdrv 0 moucam_rdsense
-CBL8 bl8 0 12.8f
-CBLB8 blb8 0 12.8f
-CRBL8 rbl8 0 12.8f
-CQ8 q8 0 5f
-XBD9 d_rise d9 vdrv 0 benchbuf
-XWR9 d9 we pre_n bl9 blb9 vdrv 0 moucam_wrdrv
-XRD9 pre_n rbl9 q9 vdrv 0 moucam_rdsense
-CBL9 bl9 0 12.8f
-CBLB9 blb9 0 12.8f
-CRBL9 rbl9 0 12.8f
-CQ9 q9 0 5f
-XBD10 d_fall d10 vdrv 0 benchbuf
-XWR10 d10 we pre_n bl10 blb10 vdrv 0 moucam_wrdrv
-XRD10 pre_n rbl10 q10 vdrv 0 moucam_rdsense
-CBL10 bl10 0 12.8f
-CBLB10 blb10 0 12.8f
-CRBL10 rbl10 0 12.8f
-CQ10 q10 0 5f
-XBD11 d_rise d11 vdrv 0 benchbuf
-XWR11 d11 we pre_n bl11 blb11 vdrv 0 moucam_wrdrv
-XRD11 pre_n rbl11 q11 vdrv 0 moucam_rdsense
-CBL11 bl11 0 12.8f
-CBLB11 blb11 0 12.8f
-CRBL11 rbl11 0 12.8f
-CQ11 q11 0 5f
-XBD12 d_rise d12 vdrv 0 benchbuf
-XWR12 d12 we pre_n bl12 blb12 vdrv 0 moucam_wrdrv
-XRD12 pre_n rbl12 q12 vdrv 0 moucam_rdsense
-CBL12 bl12 0 12.8f
-CBLB12 blb12 0 12.8f
-CRBL12 rbl12 0 12.8f
-CQ12 q12 0 5f
-XBD13 d_fall d13 vdrv 0 benchbuf
-XWR13 d13 we pre_n bl13 blb13 vdrv 0 moucam_wrdrv
-XRD13 pre_n rbl13 q13 vdrv 0 moucam_rdsense
-CBL13 bl13 0 12.8f
-CBLB13 blb13 0 12.8f
-CRBL13 rbl13 0 12.8f
-CQ13 q13 0 5f
-XBD14 d_rise d14 vdrv 0 benchbuf
-XWR14 d14 we pre_n bl14 blb14 vdrv 0 moucam_wrdrv
-XRD14 pre_n rbl14 q14 vdrv 0 moucam_rdsense
-CBL14 bl14 0 12.8f
-CBLB14 blb14 0 12.8f
-CRBL14 rbl14 0 12.8f
-CQ14 q14 0 5f
-XBD15 d_fall d15 vdrv 0 benchbuf
-XWR15 d15 we pre_n bl15 blb15 vdrv 0 moucam_wrdrv
-XRD15 pre_n rbl15 q15 vdrv 0 moucam_rdsense
-CBL15 bl15 0 12.8f
-CBLB15 blb15 0 12.8f
-CRBL15 rbl15 0 12.8f
-CQ15 q15 0 5f
+* place the 16 columns, each with its search-data and write-data buffers
+XC0 0 d_fall we pre_n sl0 slb0 bl0 blb0 rbl0 q0 vdrv bench_column
+XC1 0 d_fall we pre_n sl1 slb1 bl1 blb1 rbl1 q1 vdrv bench_column
+XC2 rail d_rise we pre_n sl2 slb2 bl2 blb2 rbl2 q2 vdrv bench_column
+XC3 rail d_rise we pre_n sl3 slb3 bl3 blb3 rbl3 q3 vdrv bench_column
+XC4 rail d_rise we pre_n sl4 slb4 bl4 blb4 rbl4 q4 vdrv bench_column
+XC5 rail d_rise we pre_n sl5 slb5 bl5 blb5 rbl5 q5 vdrv bench_column
+XC6 0 d_fall we pre_n sl6 slb6 bl6 blb6 rbl6 q6 vdrv bench_column
+XC7 0 d_fall we pre_n sl7 slb7 bl7 blb7 rbl7 q7 vdrv bench_column
+XC8 0 d_fall we pre_n sl8 slb8 bl8 blb8 rbl8 q8 vdrv bench_column
+XC9 rail d_rise we pre_n sl9 slb9 bl9 blb9 rbl9 q9 vdrv bench_column
+XC10 0 d_fall we pre_n sl10 slb10 bl10 blb10 rbl10 q10 vdrv bench_column
+XC11 rail d_rise we pre_n sl11 slb11 bl11 blb11 rbl11 q11 vdrv bench_column
+XC12 rail d_rise we pre_n sl12 slb12 bl12 blb12 rbl12 q12 vdrv bench_column
+XC13 0 d_fall we pre_n sl13 slb13 bl13 blb13 rbl13 q13 vdrv bench_column
+XC14 rail d_rise we pre_n sl14 slb14 bl14 blb14 rbl14 q14 vdrv bench_column
+XC15 sd15_in d_fall we pre_n sl15 slb15 bl15 blb15 rbl15 q15 vdrv bench_column
 
 * word under test, at encoder input 8
-XW mlrst search_en mm wl rwl
+XW mlrst mlrstb sen senb mm wl rwl
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
@@ -281,7 +142,7 @@ XUPSET xw.xcore.kp upset 0 0 sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.
 .control
 set num_threads=1
 save i(vword) v(search_en) v(mlrst) v(mm) v(hit) v(multi_hit) v(addr0) v(addr1) v(addr2) v(addr3)
-+ v(xw.xcore.kp) v(xw.xcore.mismatch) v(xw.xcore.sp) v(xw.xcore.sen) v(xw.xcore.xsense.search)
++ v(xw.xcore.kp) v(xw.xcore.mismatch) v(xw.xcore.sp) v(sen) v(xw.xcore.xsense.search)
 + v(xw.ml) v(xw.sml)
 + v(xw.xcore.xb0.q) v(xw.xcore.xb1.q) v(xw.xcore.xb2.q) v(xw.xcore.xb3.q)
 + v(xw.xb4.q) v(xw.xb5.q) v(xw.xb6.q) v(xw.xb7.q) v(xw.xb8.q) v(xw.xb9.q)
@@ -368,7 +229,7 @@ let sen_max = 99
 let search_max = 99
 let i_min = -1
 let i_avg = -1
-meas tran sen_max max v(xw.xcore.sen) from=$&t_settled to=$&t_off
+meas tran sen_max max v(sen) from=$&t_settled to=$&t_off
 meas tran search_max max v(xw.xcore.xsense.search) from=$&t_on to=$&t_off
 meas tran i_min min i(vword) from=$&t_on to=$&t_off
 meas tran i_avg avg i(vword) from=$&t_quiet to=$&t_off

@@ -1,11 +1,11 @@
 * moucam core: sense amplifier, reset, hold stage and bits 0 to 3
 
-.subckt moucam_core MLRST SEARCH_EN MM ML SML WL RWL
+.subckt moucam_core MLRST MLRSTB SEN SENB MM ML SML WL RWL
 + BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SL0 SL1 SL2 SL3 SLB0 SLB1 SLB2 SLB3
 + RBL0 RBL1 RBL2 RBL3 VDD VSS
 
-XRESET MLRST SEARCH_EN sen ML SML kp sp VDD VSS moucam_mlreset
-XSENSE sen ML SML kp sp mismatch VDD VSS moucam_dmlsa
+XRESET MLRST MLRSTB ML SML kp sp VDD VSS moucam_mlreset
+XSENSE SEN SENB ML SML kp sp mismatch VDD VSS moucam_dmlsa
 XHOLD mismatch sp MM VDD VSS moucam_mmbuf
 
 XB0 BL0 BLB0 WL SL0 SLB0 ML SML RWL RBL0 VDD VSS moucam_cell

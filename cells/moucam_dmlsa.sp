@@ -1,14 +1,12 @@
 * moucam differential match-line sense amplifier
 
-.subckt moucam_dmlsa SEN ML SML KP SP MISMATCH VDD VSS
+.subckt moucam_dmlsa SEN SENB ML SML KP SP MISMATCH VDD VSS
 
-* search gate: SEARCH = SEN and not SP and not MISMATCH
-XSI1 senb SEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum inverter, 2x PMOS
-XSI2 senb SEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum: one gate load
-XSG1 s1 senb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.38u  $ 3-high stack: 4x
+* search gate: SEARCH = not SENB and not SP and not MISMATCH
+XSG1 s1 SENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.38u  $ 3-high stack: 4x
 XSG2 s2 SP s1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.38u pd=0.38u  $ same as XSG1 in the stack
 XSG3 search MISMATCH s2 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.38u pd=1.88u  $ same as XSG1 in the stack
-XSG4 search senb VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum: parallel pull-downs of the NOR
+XSG4 search SENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum: parallel pull-downs of the NOR
 XSG5 search SP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum, as XSG4
 XSG6 search MISMATCH VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum, as XSG4
 XSB1 searchb search VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives the tail gate only

@@ -1,6 +1,6 @@
 * moucam word: core and bits 4 to 15
 
-.subckt moucam_word MLRST SEARCH_EN MM WL RWL
+.subckt moucam_word MLRST MLRSTB SEN SENB MM WL RWL
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
@@ -8,7 +8,7 @@
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
 + VDD VSS
 
-XCORE MLRST SEARCH_EN MM ml sml WL RWL BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SL0 SL1 SL2 SL3 SLB0 SLB1 SLB2 SLB3 RBL0 RBL1 RBL2 RBL3 VDD VSS moucam_core
+XCORE MLRST MLRSTB SEN SENB MM ml sml WL RWL BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SL0 SL1 SL2 SL3 SLB0 SLB1 SLB2 SLB3 RBL0 RBL1 RBL2 RBL3 VDD VSS moucam_core
 
 XB4 BL4 BLB4 WL SL4 SLB4 ml sml RWL RBL4 VDD VSS moucam_cell
 XB5 BL5 BLB5 WL SL5 SLB5 ml sml RWL RBL5 VDD VSS moucam_cell

@@ -23,6 +23,9 @@ SEED = 1
 rng = random.Random(SEED)
 pattern = [rng.getrandbits(16) for _ in range(N)]
 keys = [rng.getrandbits(16) for _ in range(NJUDGED + 2)]   # start, warm-up, judged
+# make two judged keys equal to stored words, so that MM lines move
+for judged in (1, 4):
+    keys[2 + judged] = pattern[rng.randrange(N)]
 SEARCH0 = 1
 NCYC = SEARCH0 + 1 + NJUDGED
 T_FROM = (SEARCH0 + 1) * 10
@@ -50,7 +53,7 @@ def read_subckts(path):
 
 
 SUBS = {}
-for f in ["moucam_dmlsa", "moucam_mlreset", "moucam_mmbuf", "moucam_sldrv", "moucam_core", "moucam_word", "moucam_macro"]:
+for f in ["moucam_ctrl", "moucam_dmlsa", "moucam_mlreset", "moucam_mmbuf", "moucam_sldrv", "moucam_core", "moucam_word", "moucam_macro"]:
     SUBS.update(read_subckts(f"{ROOT}/cells/{f}.sp"))
 SUBS.update(read_subckts(f"{ROOT}/build/moucam_encoder.sp"))
 SUBS.update(read_subckts(KIT))
@@ -118,6 +121,7 @@ WORD = template(word_rows(0), word_rows(5), 0, 5)
 assert any(r[0] == "pair" for r in WORD) and any(r[0] == "ml_sml" for r in WORD), WORD
 SLDRV = template(devices([("xmacro", "moucam_macro"), ("xsl0", "moucam_sldrv")], lambda d: "sl"),
                  devices([("xmacro", "moucam_macro"), ("xsl5", "moucam_sldrv")], lambda d: "sl"), 0, 5)
+CONTROL = devices([("xmacro", "moucam_macro"), ("xctrl", "moucam_ctrl")], lambda d: "reset")
 ENCODER = []
 for line in SUBS["moucam_encoder"][1]:
     ENCODER += devices([("xmacro", "moucam_macro"), ("xenc", "moucam_encoder"), (line[0], line[-1])],
@@ -220,6 +224,7 @@ for b in range(N):
     L.append(f"XBD{b} idle_in d{b} vidle 0 benchbuf")
 L.append("")
 L.append(f"* apply a new random key at 0 ns of each search cycle, drawn with a fixed seed ({SEED})")
+L.append("* Judged searches 2 and 5 use a stored word as the key, so one MM line falls and rises again.")
 for b in range(N):
     ch = [(c * 10, (keys[c - SEARCH0 + 1] >> b) & 1) for c in range(SEARCH0, NCYC)]
     L += pwl_source(f"VSD{b}", f"sd_in{b}", (keys[0] >> b) & 1, ch)
@@ -264,7 +269,7 @@ C.append(f"foreach w {wl}")
 C += list_lines("  ", WORD + SLDRV)
 C += save_list("  ")
 C.append("end")
-C += list_lines("", ENCODER, name="encoder_list")
+C += list_lines("", CONTROL + ENCODER, name="encoder_list")
 C.append("set list = ( $encoder_list )")
 C += save_list("")
 C.append("")
@@ -336,8 +341,9 @@ C.append("* returns charge through its pull-up. The SL part holds the search-lin
 C.append("* search-data drivers. The ML and SML part is what MN1 passes into ML, which also fills SML")
 C.append("* through the match switches, and the DMLSA part holds every other DMLSA pull-up less that")
 C.append("* charge. The pair part is the tail MP4, which only conducts from SEARCH to the decision.")
-C.append("* The reset part holds the reset pull-ups and the MLRST and SEARCH_EN drivers, the MM part")
-C.append("* the hold stages, and the encoder part the encoder with its clock, enable and reset drivers.")
+C.append("* The reset part holds the reset pull-ups, the search control and the MLRST and SEARCH_EN")
+C.append("* drivers, the MM part the hold stages, and the encoder part the encoder with its clock,")
+C.append("* enable and reset drivers.")
 C.append("* Junction and gate charge drawn straight from VDD, and all leakage, stay in the remainder.")
 C.append("let missing_devices = 0")
 C.append("let ml_sml = 0")
@@ -399,5 +405,5 @@ C.append("")
 C.append(".end")
 with open(out, "w", encoding="utf-8") as handle:
     handle.write("\n".join(L + C) + "\n")
-print(f"write_energy_bench: {len(WORD)} word, {len(SLDRV)} search-line driver and {len(ENCODER)} encoder devices in the split", flush=True)
+print(f"write_energy_bench: {len(WORD)} word, {len(SLDRV)} search-line driver, {len(CONTROL)} control and {len(ENCODER)} encoder devices in the split", flush=True)
 print(f"write_energy_bench: wrote {out}", flush=True)
