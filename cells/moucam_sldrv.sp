@@ -6,17 +6,14 @@
 XI1P sdb SD VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum inverter, 2x PMOS for equal edges
 XI1N sdb SD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* pass search data for SLB
-* The always-on pass gate stands in for the inverter delay of the SL path, so SL and SLB switch together.
-XT1N SD VDD sdd VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum: matches the inverter delay
-XT1P SD VSS sdd VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
 * drive SL
-XSLP SL sdb VDD VDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ a line with every XOR output on it settles in 0.8 ns at ss_cold
-XSLN SL sdb VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u  $ half the PMOS for equal edges
+XSLP SL sdb VDD VDD sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ settles a line with every XOR output on it in 0.82 ns at ss_cold
+XSLN SL sdb VSS VSS sg13_lv_nmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u  $ half the PMOS; the falling edge sets the settling time
 
-* drive SLB
-XSBP SLB sdd VDD VDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ same as the SL driver
-XSBN SLB sdd VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u  $ half the PMOS for equal edges
+* drive SLB straight from SD
+* SLB switches one stage before SL. Every cell follows one line only, so the skew costs no
+* charge, and SL still settles within its budget.
+XSBP SLB SD VDD VDD sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ same as the SL driver
+XSBN SLB SD VSS VSS sg13_lv_nmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u  $ half the PMOS
 
 .ends moucam_sldrv
