@@ -14,6 +14,7 @@ module moucam_encoder (
     logic [3:0]  address_next;
     logic        hit_next;
     logic        multi_hit_next;
+    logic        address_clock;
 
     assign match = ~MM;
 
@@ -31,17 +32,48 @@ module moucam_encoder (
         end
     end
 
-    // register results only
+    // register the flags
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            ADDR      <= 4'd0;
             HIT       <= 1'b0;
             MULTI_HIT <= 1'b0;
         end else if (EN) begin
-            ADDR      <= address_next;
             HIT       <= hit_next;
             MULTI_HIT <= multi_hit_next;
         end
     end
+
+    // clock the address only when it changes
+    // The address stays 0 through every search without a hit, so its four registers
+    // are clocked in few cycles. A gate costs about one register's clock energy, so
+    // the two flags, which change with every hit, are clocked directly.
+    moucam_clock_gate address_gate (
+        .CLK  (CLK),
+        .GATE (EN && address_next != ADDR),
+        .GCLK (address_clock)
+    );
+
+    always_ff @(posedge address_clock or negedge RST_N) begin
+        if (!RST_N) ADDR <= 4'd0;
+        else        ADDR <= address_next;
+    end
+
+endmodule
+
+// latch-based clock gate
+// Synthesis maps it to the kit's clock-gate cell, whose pins it shares.
+module moucam_clock_gate (
+    input  logic CLK,
+    input  logic GATE,
+    output logic GCLK
+);
+
+    logic enable;
+
+    always_latch begin
+        if (!CLK) enable = GATE;
+    end
+
+    assign GCLK = CLK & enable;
 
 endmodule
