@@ -18,6 +18,22 @@ corner_fs := fs_cold
 SIM_CORNER := $(or $(corner_$(CORNER)),$(CORNER))
 SIM_AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
+# refuse a supply or temperature outside the specification's ranges before anything runs
+# out_of_range prints the value when it is not a number between the two limits.
+out_of_range = $(shell awk -v value='$(1)' 'BEGIN { if (value !~ /^-?[0-9]+([.][0-9]+)?$$/ || value + 0 < $(2) || value + 0 > $(3)) print value }')
+ifneq ($(filter sim mc,$(MAKECMDGOALS)),)
+ifneq ($(VDD),)
+ifneq ($(call out_of_range,$(VDD),1.0,1.32),)
+$(error VDD=$(VDD) is outside the supply range of 1.0 to 1.32 V)
+endif
+endif
+ifneq ($(TEMP),)
+ifneq ($(call out_of_range,$(TEMP),-20,85),)
+$(error TEMP=$(TEMP) is outside the temperature range of -20 to 85 C)
+endif
+endif
+endif
+
 .PHONY: all test unit signoff pending sim mc decks clean
 
 all: encoder
