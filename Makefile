@@ -34,7 +34,7 @@ endif
 endif
 endif
 
-.PHONY: all test unit signoff pending sim mc decks clean
+.PHONY: all test unit signoff pending sim mc crossings decks clean
 
 all: encoder
 
@@ -68,6 +68,10 @@ sim: encoder
 mc: encoder
 	$(SIGNOFF) sim $(CONFIG) core --corner ss_cold $(if $(VDD),--at vdd=$(VDD)) -j $(JOBS)
 	$(SIGNOFF) sim $(CONFIG) cell_write --corner ss_cold,sf_cold $(if $(VDD),--at vdd=$(VDD)) -j $(JOBS)
+
+# run cell_write, periph, core and startup once at each crossing of the ranges, outside CI
+crossings: encoder
+	$(PYTHON) scripts/run_crossings.py --jobs 2 --out build/run/crossings
 
 # rewrite the generated macro netlist and its testbenches
 decks: encoder
