@@ -3,8 +3,10 @@
 
 import argparse
 import concurrent.futures
+import glob
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -38,14 +40,8 @@ def progress(message):
 
 
 def parse_figures(bench, text):
-    """Return {name: value} from the figure line that signoff sim prints for one bench."""
-    lines = [line for line in text.splitlines() if line.startswith(f"{bench} ") and ": " in line]
-    if not lines:
-        raise RunError(f"{bench} printed no figures")
-    figures = {}
-    for item in lines[-1].split(": ", 1)[1].split(", "):
-        name, _, value = item.partition("=")
-        figures[name.strip()] = value.strip()
+    """Return {name: value} from the "name = value" lines that a bench's deck prints."""
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
     missing = [name for name in FIGURES.get(bench, []) if name not in figures]
     if missing:
         raise RunError(f"{bench} printed no {', '.join(missing)}")
@@ -63,6 +59,9 @@ def missed_rows(text):
 
 def run_one(signoff, crossing, corner, settings, bench, out_root):
     out = os.path.join(out_root, f"{crossing}_{bench}")
+
+    # clear the folder, so an older log can never stand in for this run
+    shutil.rmtree(out, ignore_errors=True)
     command = [signoff, "sim", CONFIG, bench, "--corner", corner]
     for setting in settings:
         command += ["--at", setting]
@@ -71,8 +70,13 @@ def run_one(signoff, crossing, corner, settings, bench, out_root):
     text = result.stdout + result.stderr
     with open(os.path.join(out_root, f"{crossing}_{bench}.log"), "w", encoding="utf-8") as handle:
         handle.write(" ".join(command) + "\n" + text)
+    # read the figures from the deck's own log, since signoff shortens its summary line
+    logs = sorted(glob.glob(os.path.join(out, "spec", bench, "*", "run.log")))
     try:
-        figures = parse_figures(bench, text)
+        if len(logs) != 1:
+            raise RunError(f"{bench} left {len(logs)} run logs, not one")
+        with open(logs[0], encoding="utf-8", errors="replace") as handle:
+            figures = parse_figures(bench, handle.read())
     except RunError as error:
         raise RunError(f"{crossing} {bench}: {error} (exit {result.returncode}, see {out}.log)") from error
     return figures, missed_rows(text)

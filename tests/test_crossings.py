@@ -12,9 +12,13 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import run_crossings  # noqa: E402
 
 PERIPH = (
-    "periph ss_cold temp=85.0: supply=1, t_sd_rise=1.0086e-08, sl_settle_ns=0.82142, "
-    "write_errors=0, bl_low_mv=-1.36e-05, read_errors=1, read_time_ns=1.2024, sl_energy_fj=32.242\n"
-    "Not a sign-off. Schematic of moucam_sldrv; runs in build/run/x/spec\n"
+    "periph: measuring\n"
+    "t_sd_rise           =  1.008600e-08\n"
+    "sl_settle_ns = 0.82142\n"
+    "write_errors = 0\n"
+    "read_errors = 1\n"
+    "read_time_ns = 1.2024\n"
+    "sl_energy_fj = 32.242\n"
 )
 
 
@@ -26,8 +30,8 @@ class ParseFigures(unittest.TestCase):
         self.assertEqual(figures["read_errors"], "1")
         self.assertEqual(figures["read_time_ns"], "1.2024")
 
-    def test_other_bench_line_is_not_taken(self):
-        text = PERIPH.replace("periph ss_cold", "core ss_cold")
+    def test_meas_line_is_not_a_figure(self):
+        text = PERIPH.replace("sl_settle_ns = 0.82142", "sl_settle_ns        =  8.2142e-01 at= 1e-08")
         with self.assertRaises(run_crossings.RunError):
             run_crossings.parse_figures("periph", text)
 
@@ -37,12 +41,12 @@ class ParseFigures(unittest.TestCase):
 
     def test_missing_figure(self):
         with self.assertRaises(run_crossings.RunError) as caught:
-            run_crossings.parse_figures("periph", PERIPH.replace("sl_settle_ns=0.82142, ", ""))
+            run_crossings.parse_figures("periph", PERIPH.replace("sl_settle_ns = 0.82142\n", ""))
         self.assertIn("sl_settle_ns", str(caught.exception))
 
     def test_garbled_figure(self):
         with self.assertRaises(run_crossings.RunError):
-            run_crossings.parse_figures("periph", PERIPH.replace("sl_settle_ns=0.82142", "sl_settle_ns=fail"))
+            run_crossings.parse_figures("periph", PERIPH.replace("sl_settle_ns = 0.82142", "sl_settle_ns = fail"))
 
     def test_missed_rows(self):
         text = "row search_time, missed on the schematic: 3.2 ns (at most 3.0) at ss_cold\nrow x, met\n"
@@ -61,18 +65,24 @@ class CrossingList(unittest.TestCase):
 
 
 FAKE_SIGNOFF = """#!/usr/bin/env python3
+import os
 import sys
 bench = sys.argv[3]
+out = sys.argv[sys.argv.index("--out") + 1]
 if "{fail}" and bench == "{fail}":
     print("SIGNOFF ERROR: at.vdd takes numbers")
     sys.exit(2)
 figures = {{
-    "cell_write": "margin_mv=150",
-    "periph": "sl_settle_ns=0.8, write_errors=0, read_errors=0, read_time_ns=1.2",
-    "core": "search_time_ns=2.5, residual_ua=0.3, wrong_decisions=0, extra_edges=0",
-    "startup": "errors=0, match_time_ns=2.1, mismatch_time_ns=1.9, overlap_word_ua=0.05",
+    "cell_write": ["margin_mv = 150"],
+    "periph": ["sl_settle_ns = 0.8", "write_errors = 0", "read_errors = 0", "read_time_ns = 1.2"],
+    "core": ["search_time_ns = 2.5", "residual_ua = 0.3", "wrong_decisions = 0", "extra_edges = 0"],
+    "startup": ["errors = 0", "match_time_ns = 2.1", "mismatch_time_ns = 1.9", "overlap_word_ua = 0.05"],
 }}
-print(bench + " " + sys.argv[5] + ": " + figures[bench])
+folder = os.path.join(out, "spec", bench, "corner")
+os.makedirs(folder)
+with open(os.path.join(folder, "run.log"), "w") as handle:
+    handle.write("\\n".join(figures[bench]) + "\\n")
+print(bench + " corner: and 19 more")
 print("row search_time, missed on the schematic: 3.1 ns (at most 3) at x")
 sys.exit(1)
 """
