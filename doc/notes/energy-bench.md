@@ -1,10 +1,12 @@
 # Search energy testbench
 
-The energy testbench (`benches/energy.sp`) runs the whole macro with a random stored pattern and random keys, both drawn once with a fixed seed and written into the deck. The pattern is set by `.ic` together with every MM latch at 0, and each of these nodes is read at the first time point. PRE_N stays low and every write and read control stays idle. MLRST is high from the start, for the reason given in "Macro level and its testbench".
+The energy testbench (`benches/energy.sp`) runs the whole macro with a random stored pattern and random keys, both drawn once with a fixed seed and written into the deck. Two of the six judged keys are stored words, so one MM line falls in each of those searches and rises again in the next, and the encoder's outputs move. The pattern is set by `.ic` together with every MM latch at 0, and each of these nodes is read at the first time point. PRE_N stays low and every write and read control stays idle. MLRST is high from the start, for the reason given in "Macro level and its testbench".
 
 Cycle 0 starts up, cycle 1 is a warm-up search that is discarded, and cycles 2 to 7 are six judged searches of 10 ns each. The energy is taken over whole cycles, 20 to 80 ns, and divided by 6 and by 256 for `fj_per_bit`.
 
-Every load sits on a measured supply: the macro on VMACRO, the search-data drivers on VSD, the MLRST and SEARCH_EN drivers on VCTL, the clock, enable and reset drivers on VCLK, and the idle write and read drivers on VIDLE. The output loads have their own supply, which is not counted. The testbench also prints `decision_errors`, the MM lines that disagree with the key at the end of each judged search (not part of the figure).
+The macro sits on its own supply, VMACRO. Each switching input pin (SD0 to SD15, MLRST, SEARCH_EN, CLK, EN and RST_N) is fed from its bench driver through a 0 V source, and the pin is charged to the macro at VDD times the charge that flows into it. That is what any driver must deliver to the pin, and it holds the whole line on the pin (the MLRST line with every word's reset gates, for example). The bench drivers' own switching belongs to the bench, so their supplies (VSD, VCTL, VCLK and VIDLE) only give a second figure, `energy_with_bench_drivers_fj`. The output loads have their own supply, which is not counted.
+
+Until 2026-12-23 the figure was the sum of VMACRO and the four driver supplies. On the same netlist (energy, tt, schematic, 2026-12-23, run folders build/run/lead_energy_tt and build/run/lead_energy_pins) the old sum gave 2099.5 fJ a search and the pin count gives 2042.3 fJ, so the drivers' own switching was 57 fJ a search, most of it in the 16 search-data drivers. The testbench also prints `decision_errors`, the MM lines that disagree with the key at the end of each judged search (not part of the figure).
 
 ## How the total is split
 
@@ -12,13 +14,13 @@ The macro has one VDD, so its parts cannot be taken from separate supplies. Each
 
 | Part | What it contains |
 |---|---|
-| SL drivers | pull-ups of the 16 search-line drivers, and the search-data drivers' supply |
+| SL drivers | pull-ups of the 16 search-line drivers, and the charge into the SD pins |
 | ML and SML | the charge that MN1 passes into ML, which also fills SML through the match switches |
 | DMLSA internal nodes | every other DMLSA pull-up (MP1 included), less the ML and SML charge |
 | pair and sink | the tail MP4, which conducts only from SEARCH to the decision |
-| MLRST and SEARCH_EN lines, reset devices | pull-ups of the match-line reset, and the MLRST and SEARCH_EN drivers' supply |
+| MLRST and SEARCH_EN lines, reset devices | pull-ups of the match-line reset and of the search control, and the charge into the MLRST and SEARCH_EN pins |
 | MM hold stages and MM lines | pull-ups of the hold stages |
-| encoder and clock | pull-ups of the encoder's cells, and the clock, enable and reset drivers' supply |
+| encoder and clock | pull-ups of the encoder's cells, and the charge into the CLK, EN and RST_N pins |
 | remainder | total less the parts: junction and gate charge drawn straight from VDD, and leakage |
 
 The device lists in the deck follow the leaf cells and `build/moucam_encoder.sp`. A device that is no longer there counts in `missing_devices`, and the parts are then not printed, while `fj_per_bit` still comes from the supplies. Device names change on an extracted core, so the split must be run on the schematic there. A pull-up that is added to a cell and not to the lists ends up in the remainder. A missing supply current counts in `missing_supplies` and, like a wrong start state, sets `fj_per_bit` to 1000.
