@@ -1,6 +1,6 @@
 # Search-line drivers and encoder energy
 
-Two parts of the search-energy budget belong to the periphery: the SL drivers (budget 400 fJ a search) and the encoder with its clock (budget 142 fJ). Both parts also hold the supply of the testbench's own drivers, the search-data buffers and the clock, enable and reset buffers. This note gives the present design of both blocks and what each change saved.
+Two parts of the search-energy budget belong to the periphery: the SL drivers (budget 400 fJ a search) and the encoder with its clock (budget 142 fJ). Both parts also hold the charge of their input pins (SD, and CLK, EN and RST_N), which the first runs below counted as the whole supply of the testbench's buffers on those pins. This note gives the present design of both blocks and what each change saved.
 
 ## Search-line driver
 
@@ -56,4 +56,22 @@ Energy testbench, tt, schematic, nominal models, 2026-12-23, each run with `--sa
 | remainder | | 1.2 | 1.1 | 0.1 |
 | total | 1612 | 2099.5 (8.20 fJ/bit) | 2081.8 (8.13 fJ/bit) | 2032.2 (7.94 fJ/bit) |
 
-Run folders are under `build/run/`. The analysis took 456 s at tt for the first run. The SL change saved 17.4 fJ and the encoder change 47.9 fJ. The SL part is still 4 fJ over its line and the encoder part 87 fJ over its line. In the encoder-only copy, the testbench's clock buffer drew 29 fJ a search of the encoder part, and the two flag registers, clocked in every cycle, about 38 fJ, so the part cannot reach its line while the flags are clocked in every cycle and the bench buffer's own nodes are counted.
+Run folders are under `build/run/`. The analysis took 456 s at tt for the first run. With the testbench's drivers counted, the SL change saved 17.4 fJ and the encoder change 47.9 fJ, and the SL part was still 4 fJ over its line and the encoder part 87 fJ over it.
+
+The energy testbench now charges each switching input pin to the macro at VDD times the charge that flows into it, instead of counting the testbench's drivers. Both ends were rerun that way (energy, tt, schematic, nominal models, 2026-12-23, same checks clean):
+
+| Part (fJ a search) | Budget | main before the cut (`periph_energy_pins_base`) | SL driver and encoder (`periph_energy_pins`) |
+|---|---|---|---|
+| SL drivers | 400 | 385.0 | 367.6 |
+| ML and SML | 440 | 505.2 | 504.8 |
+| DMLSA internal nodes | 240 | 349.3 | 349.4 |
+| pair and sink | 140 | 171.2 | 171.1 |
+| MLRST and SEARCH_EN lines, reset devices | 190 | 340.0 | 339.9 |
+| MM hold stages and MM lines | 60 | 19.7 | 19.1 |
+| encoder and clock | 142 | 270.9 | 221.7 |
+| remainder | | 1.1 | 0.0 |
+| total | 1612 | 2042.3 (7.98 fJ/bit) | 1973.5 (7.71 fJ/bit) |
+
+Counted this way, the SL part is within its line and the encoder part is 80 fJ over it.
+
+In the encoder-only copy, the testbench's clock buffer drew 29 fJ a search and the two flag registers, clocked in every cycle, about 38 fJ. The encoder part cannot reach its line while the flags are clocked in every cycle and two of the six judged keys make them change.
