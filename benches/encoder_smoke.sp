@@ -3,6 +3,9 @@ moucam encoder smoke test
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/moucam_encoder.sp
 
+* use KLU: the default solver's operating point of the encoder collapses at ss_cold
+.option klu
+
 .param tr=80p
 .csparam vhalf={vdd/2}
 
