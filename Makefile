@@ -2,8 +2,13 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
+KLAYOUT ?= klayout
 CONFIG := signoff/moucam.toml
+CORE_CONFIG := signoff/moucam_core.toml
 JOBS ?= $(shell nproc)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+EXTRACT_OUT ?= build/run/layout_extract
 
 CORNER ?= tt
 TEMP ?=
@@ -18,7 +23,7 @@ corner_fs := fs_cold
 SIM_CORNER := $(or $(corner_$(CORNER)),$(CORNER))
 SIM_AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all test unit signoff pending sim mc decks clean
+.PHONY: all test unit signoff pending sim mc decks layout extract picture clean
 
 all: encoder
 
@@ -37,8 +42,12 @@ unit:
 	@echo "unit tests"
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: encoder
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+# Each configuration runs even when the other fails.
+signoff: encoder layout
+	@status=0; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; \
+	$(SIGNOFF) run $(CORE_CONFIG) -j $(JOBS) || status=1; \
+	exit $$status
 
 pending:
 	@echo "open items (signoff/pending)"
@@ -58,6 +67,23 @@ decks: encoder
 	$(PYTHON) scripts/write_macro_cell.py
 	$(PYTHON) scripts/write_macro_bench.py
 	$(PYTHON) scripts/write_energy_bench.py
+
+# draw the core from the cell netlists with the kit's transistor generators
+layout:
+	@mkdir -p build/layout
+	@echo "layout: drawing the core with Magic"
+	@PDK=ihp-sg13g2 $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/moucam_core.tcl > build/layout/magic.log 2>&1; \
+	status=$$?; grep -E '^(layout|drc):' build/layout/magic.log; exit $$status
+
+# extract the core and the cell alone, capacitance only, and print their wire loads
+extract: layout
+	$(SIGNOFF) extract $(CORE_CONFIG) moucam_core --out $(EXTRACT_OUT)/core -j 1
+	$(SIGNOFF) extract $(CORE_CONFIG) moucam_cell -D cell_layout=build/layout/moucam_core.gds --out $(EXTRACT_OUT)/cell -j 1
+	$(PYTHON) scripts/core_wires.py build/extracted/moucam_core.spice build/extracted/moucam_cell.spice
+
+# draw the picture of the core in the documents
+picture: layout
+	$(KLAYOUT) -zz -r scripts/core_picture.py -rd gds=build/layout/moucam_core.gds -rd png=doc/moucam_core.png
 
 clean:
 	rm -rf build

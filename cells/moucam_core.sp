@@ -13,8 +13,4 @@ XB1 BL1 BLB1 WL SL1 SLB1 ML SML RWL RBL1 VDD VSS moucam_cell
 XB2 BL2 BLB2 WL SL2 SLB2 ML SML RWL RBL2 VDD VSS moucam_cell
 XB3 BL3 BLB3 WL SL3 SLB3 ML SML RWL RBL3 VDD VSS moucam_cell
 
-* estimated ML and SML wire, 1.0 fF a bit, until the core is drawn
-CML ML VSS 4f
-CSML SML VSS 4f
-
 .ends moucam_core

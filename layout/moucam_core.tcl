@@ -447,6 +447,7 @@ proc terminals {built gx y} {
                     set x [expr {$gx + ($slot eq "" ? [dict get $element x] : $slot)}]
                 } else {
                     set x [expr {$gx + [dict get $element pins $pin]}]
+                    lappend found [list $net $x [expr {$y - 0.3}] [expr {$y + 0.3}] 0]
                 }
                 foreach to [dict get $element targets $pin] {
                     lappend found [list $net $x [expr {min($y, $to) - 0.22}] [expr {max($y, $to) + 0.22}] [expr {$pin eq "g"}]]
@@ -477,7 +478,7 @@ proc clashes {mine theirs} {
 # lay out one region from its table, from x0 to the right, and return its extent and tracks
 proc draw_region {region devices x0} {
     global height pitch_tracks rule vias pads pin_x
-    set margin {m1 0.09 poly 0.09 ndiff 0.31 pdiff 0.31}
+    set margin {m1 0.15 poly 0.09 ndiff 0.31 pdiff 0.31}
     set vias {}
     set pads {}
     array unset pin_x
@@ -651,13 +652,16 @@ proc draw_region {region devices x0} {
             if {$xs eq "" && $reach eq ""} continue
             set low [expr {$xs eq "" ? $x1 : [tcl::mathfunc::min {*}$xs] - 0.15}]
             set high [expr {$xs eq "" ? $x0 : [tcl::mathfunc::max {*}$xs] + 0.15}]
+            if {$high - $low < 0.74} {
+                set middle [expr {($low + $high) / 2.0}]
+                set low [expr {$middle - 0.37}]
+                set high [expr {$middle + 0.37}]
+            }
+            # A piece that ends near an edge keeps half the spacing to the next region's pieces.
+            if {$low < $x0 + 0.105} {set high [expr {$high + $x0 + 0.105 - $low}]; set low [expr {$x0 + 0.105}]}
+            if {$high > $x1 - 0.105} {set low [expr {$low - ($high - $x1 + 0.105)}]; set high [expr {$x1 - 0.105}]}
             if {"left" in $reach} {set low $x0}
             if {"right" in $reach} {set high $x1}
-            if {$high - $low < 0.72} {
-                set middle [expr {($low + $high) / 2.0}]
-                set low [expr {$middle - 0.36}]
-                set high [expr {$middle + 0.36}]
-            }
             lappend pieces [list $index $net $low $high]
         }
     }
@@ -678,8 +682,9 @@ proc draw_region {region devices x0} {
         error "nets overlap on their tracks: [join $clashes {, }]"
     }
     set drawn {}
-    foreach piece $pieces {
+    foreach piece [lsort -integer -index 0 [lsort -real -index 2 $pieces]] {
         lassign $piece index net low high
+        puts [format "track: %2d  %-16s %7.2f %7.2f" $index $net $low $high]
         set y [track_y $index]
         dict lappend drawn $net [list $y $low $high]
         rect metal2 $low [expr {$y - 0.1}] $high [expr {$y + 0.1}]
@@ -762,100 +767,106 @@ set cell_table {
     columns {bl xpa1.d blb xpa2.d sl xtn2.d slb xtn1.d rbl xra.d}
 }
 
-# The sense amplifier, its reset and the hold stage: PMOS above, NMOS below.
+# The sense amplifier, its reset and the hold stage: PMOS above, NMOS below, with the
+# match-line devices last, next to bit 0.
 set sense_table {
     rows {
         {y 6.02 items {
-            {xsg1 xsg2 xsg3} | xsb1 | xmp1 | xmp4 {dummy xmp2 xmp3 dummy} {xmpk xmpkl} xrkp | xmpr xmi1 |
-            {xsp1 xsp2} | xhold/xsi1 xclr xhf1 xhb1 xbf1}}
+            xhold/xsi1 xclr xhf1 xhb1 xbf1 | {xsg1 xsg2 xsg3} | xsb1 xmp4 xrkp | xmi1 | {xmpk xmpkl} |
+            {xsp1 xsp2} xmpr {dummy xmp2 xmp3 dummy} xmp1}}
         {y 1.38 items {
-            {xsg4 xsg5} xsg6 | xsb2 | -xmn1 | xrml xrsm xrsp {xmnd xmndl} {xmn2 xmn2l} tie:vdd | xmnh {xmn3f xmn3} xmi2 |
-            {xsp3 xsp4} tie:vss | xhold/xsi2 xset xhf2 xhb2 xbf2}}
+            xhold/xsi2 xset xhf2 xhb2 xbf2 | {xsg4 xsg5} xsg6 | xsb2 {xmn2l xmn2} | {xmn3f xmn3} xmi2 |
+            tie:vdd {xmndl xmnd} | xmnh {xsp3 xsp4} xrsp xrml xrsm tie:vss -xmn1}}
     }
     tracks {
-        senb {0 15} mlrst 0 vdd 0 sen {0 15} mlrstb 15 t 13 x 12
-        search 4 ml 5 vss 6 sml 7 mismatch 8 sp 9 kp 10 d 11 searchb 11
-        spb 4 qb 10 held 11 mm {1 14}
+        vdd 0 senb {0 15} mlrst 0 sen {1 15} mlrstb 15 mm {1 14} x 12 t 13
+        search 4 ml 5 vss 6 sml 7 d 8 mismatch 9 sp 10 kp 11 searchb 8
+        spb 4 qb 8 held 11
     }
     pins {}
     links {}
     center {xmp2 xmp3}
     wmax 0.6
     reach {ml right sml right vss {left right}}
-    columns {senb xsg4.g mlrst xrml.g mlrstb xrkp.g sen xmn3f.g mm xbf2.d}
+    columns {mm xbf2.d senb xsg4.g mlrstb xrkp.g sen xmpr.g mlrst xrml.g}
 }
 
 # ---------------------------------------------------------------- build
 
-set height [expr {2 * $rule(first) + $rule(track) * ($pitch_tracks - 1)}]
-puts "layout: word pitch [snap $height] um ($pitch_tracks tracks)"
+proc build {} {
+    global rule pitch_tracks height out cell_table sense_table
+    set height [expr {2 * $rule(first) + $rule(track) * ($pitch_tracks - 1)}]
+    puts "layout: word pitch [snap $height] um ($pitch_tracks tracks)"
 
-set library {}
-foreach name {moucam_cell moucam_dmlsa moucam_mlreset moucam_mmbuf moucam_core} {
-    set library [dict merge $library [read_spice cells/$name.sp]]
-}
-drc off
-
-# draw the cell once
-cellname create moucam_cell
-load moucam_cell
-set cell [draw_region $cell_table [transistors $library moucam_cell] 0.0]
-set pitch [dict get $cell x1]
-foreach net {bl blb wl sl slb ml sml rwl rbl vdd vss q qb} {label_net [string toupper $net] $net $cell}
-puts "layout: cell [snap $pitch] um wide"
-
-# draw the sense amplifier, reset and hold stage, and place bits 0 to 3 to its right
-cellname create moucam_core
-load moucam_core
-set sense [draw_region $sense_table [transistors $library moucam_core "" {} moucam_cell] 0.0]
-set left [dict get $sense x1]
-puts "layout: sense amplifier, reset and hold stage [snap $left] um wide"
-for {set bit 0} {$bit < 4} {incr bit} {
-    box 0 0 0 0
-    getcell moucam_cell child 0 0 parent [snap [expr {$left + $bit * $pitch}]]um 0um
-}
-
-# label the ports and the nodes that the benches set or probe
-foreach port [dict get $library moucam_core ports] {
-    if {[regexp {^(bl|blb|sl|slb|rbl)([0-3])$} $port -> net bit]} {
-        label_net [string toupper $port] $net $cell [expr {$left + $bit * $pitch}]
-    } elseif {$port in {wl rwl}} {
-        label_net [string toupper $port] $port $cell $left
-    } else {
-        label_net [string toupper $port] $port $sense
+    set library {}
+    foreach name {moucam_cell moucam_dmlsa moucam_mlreset moucam_mmbuf moucam_core} {
+        set library [dict merge $library [read_spice cells/$name.sp]]
     }
-}
-foreach net {kp sp mismatch xsense/search xhold/held xhold/qb} {label_net [string map {/ _} $net] $net $sense}
-for {set bit 0} {$bit < 4} {incr bit} {
-    foreach net {q qb} {label_net xb${bit}_$net $net $cell [expr {$left + $bit * $pitch}]}
-}
-set width [expr {$left + 4 * $pitch}]
-puts "layout: core [snap $width] um by [snap $height] um"
+    drc off
 
-# check the drawing with Magic's rules, then write it
-drc on
-select top cell
-drc check
-drc catchup
-set errors [drc listall why]
-foreach {why boxes} $errors {
-    set places {}
-    foreach one $boxes {
-        lassign $one x1 y1 x2 y2
-        set key [format "(%.1f, %.1f)" [expr {round(($x1 + $x2) * 2) / 4.0}] [expr {round(($y1 + $y2) * 2) / 4.0}]]
-        if {$key ni $places} {lappend places $key}
+    # draw the cell once
+    cellname create moucam_cell
+    load moucam_cell
+    set cell [draw_region $cell_table [transistors $library moucam_cell] 0.0]
+    set pitch [dict get $cell x1]
+    foreach net {bl blb wl sl slb ml sml rwl rbl vdd vss q qb} {label_net [string toupper $net] $net $cell}
+    puts "layout: cell [snap $pitch] um wide"
+
+    # draw the sense amplifier, reset and hold stage, and place bits 0 to 3 to its right
+    cellname create moucam_core
+    load moucam_core
+    set sense [draw_region $sense_table [transistors $library moucam_core "" {} moucam_cell] 0.0]
+    set left [dict get $sense x1]
+    puts "layout: sense amplifier, reset and hold stage [snap $left] um wide"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        box 0 0 0 0
+        getcell moucam_cell child 0 0 parent [snap [expr {$left + $bit * $pitch}]]um 0um
     }
-    puts "drc: $why at [join $places {, }]"
+
+    # label the ports and the nodes that the benches set or probe
+    foreach port [dict get $library moucam_core ports] {
+        if {[regexp {^(bl|blb|sl|slb|rbl)([0-3])$} $port -> net bit]} {
+            label_net [string toupper $port] $net $cell [expr {$left + $bit * $pitch}]
+        } elseif {$port in {wl rwl}} {
+            label_net [string toupper $port] $port $cell $left
+        } else {
+            label_net [string toupper $port] $port $sense
+        }
+    }
+    foreach net {kp sp mismatch xsense/search xhold/held xhold/qb} {label_net [string map {/ _} $net] $net $sense}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        foreach net {q qb} {label_net xb${bit}_$net $net $cell [expr {$left + $bit * $pitch}]}
+    }
+    set width [expr {$left + 4 * $pitch}]
+    puts "layout: core [snap $width] um by [snap $height] um"
+
+    # check the drawing with Magic's rules, then write it
+    drc on
+    select top cell
+    drc check
+    drc catchup
+    set errors [drc listall why]
+    foreach {why boxes} $errors {
+        set places {}
+        foreach one $boxes {
+            lassign $one x1 y1 x2 y2
+            set key [format "(%.1f, %.1f)" [expr {round(($x1 + $x2) * 2) / 4.0}] [expr {round(($y1 + $y2) * 2) / 4.0}]]
+            if {$key ni $places} {lappend places $key}
+        }
+        puts "drc: $why at [join $places {, }]"
+    }
+    file mkdir $out
+    gds write $out/moucam_core.gds
+    set here [pwd]
+    cd $out
+    writeall force
+    cd $here
+    if {$errors ne ""} {error "Magic finds rule errors"}
+    puts "layout: wrote $out/moucam_core.gds and $out/moucam_core.mag"
 }
-file mkdir $out
-gds write $out/moucam_core.gds
-set here [pwd]
-cd $out
-writeall force
-cd $here
-if {$errors ne ""} {
-    puts "layout: Magic finds rule errors"
+
+if {[catch build message]} {
+    puts "layout: $message"
     exit 1
 }
-puts "layout: wrote $out/moucam_core.gds and $out/moucam_core.mag"
 exit 0
