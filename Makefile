@@ -78,7 +78,7 @@ layout:
 # extract the core and the cell alone, capacitance only, and print their wire loads
 extract: layout
 	$(SIGNOFF) extract $(CORE_CONFIG) moucam_core --out $(EXTRACT_OUT)/core -j 1
-	$(SIGNOFF) extract $(CORE_CONFIG) moucam_cell -D cell_layout=build/layout/moucam_core.gds --out $(EXTRACT_OUT)/cell -j 1
+	$(SIGNOFF) extract layout/moucam_cell.toml moucam_cell --out $(EXTRACT_OUT)/cell -j 1
 	$(PYTHON) scripts/core_wires.py build/extracted/moucam_core.spice build/extracted/moucam_cell.spice
 
 # draw the picture of the core in the documents

@@ -350,7 +350,7 @@ proc draw_element {element gx y} {
         device {
             dict with element {}
             set x [expr {$gx + [dict get $element x]}]
-            if {[info exists ::env(LAYOUT_DEBUG)]} {puts "debug: $name x=[snap $x] y=$y flip=$flip slot=$slot targets=$targets"}
+            puts "place: $name x [snap $x] y $y mirrored $flip gate [expr {$slot eq "" ? "centre" : "side"}]"
             box 0 0 0 0
             getcell $cell child 0 0 parent [snap $x]um [snap $y]um
             foreach pin {d s} {
