@@ -625,13 +625,18 @@ proc draw_region {region devices x0} {
         }
     }
 
-    # draw the Metal3 columns
+    # draw the Metal3 columns, which must keep their spacing
     set columns {}
     dict for {net spec} [dict get $region columns] {
         if {[string is double $spec]} {
             set x [expr {$x0 + $spec}]
         } else {
-            set x $pin_x([lindex [apply $expand $known $fingers $spec] 0])
+            regexp {^([^+-]+)([+-][0-9.]+)?$} $spec -> spec shift
+            set x [expr {$pin_x([lindex [apply $expand $known $fingers $spec] 0]) + ($shift eq "" ? 0 : $shift)}]
+        }
+        puts "column: $net [snap $x]"
+        dict for {other at} $columns {
+            if {abs($at - $x) < 0.41} {error "the Metal3 columns of $net and $other lie [snap [expr {abs($at - $x)}]] um apart"}
         }
         dict set columns $net $x
         rect metal3 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $height
@@ -757,14 +762,14 @@ set cell_table {
         {y 1.18 items {{xpd1 xpd2} | {xtn1 xtn2} | {xra xrd} xms3}}
     }
     tracks {
-        rwl 0 rbl 2 g 3 sl 4 slb 4 ml 5 vss 6 sml 7 q {8 13} qb {9 14} bl 10 blb 10 wl 12
+        rwl 0 rbl 2 g 3 sl 4 slb 4 ml 5 vss 6 sml 7 q {9 13} qb {10 14} bl 8 blb 8 wl 12
     }
-    pins {xpa1.s 8 xpa2.s 9 xtp1.g 14 xtp2.g 13}
+    pins {xpa1.s 9 xpa2.s 10 xtp1.g 14 xtp2.g 13}
     links {xpu1.d xpu2.d}
     center {}
     wmax 0.8
     reach {ml {left right} sml {left right} vss {left right} wl {left right} rwl {left right}}
-    columns {bl xpa1.d blb xpa2.d sl xtn2.d slb xtn1.d rbl xra.d}
+    columns {bl xpa1.d blb xpa2.d sl xtn2.d slb xtn1.d rbl xra.d-0.33}
 }
 
 # The sense amplifier, its reset and the hold stage: PMOS above, NMOS below, with the
