@@ -149,7 +149,7 @@ proc via1 {net x y} {
     dict lappend vias $key $x
 }
 
-# poly contact under a Metal1 pad of legal area, with a via when the pad sits on a track
+# poly contact under a Metal1 pad of legal area
 proc gate_pad {x y} {
     square poly $x $y 0.15
     square pc $x $y 0.08
@@ -780,8 +780,8 @@ set sense_table {
             xhold/xsi1 xclr xhf1 xhb1 xbf1 | {xsg1 xsg2 xsg3} | xsb1 xmp4 xrkp | xmi1 | {xmpk xmpkl} |
             {xsp1 xsp2} xmpr {dummy xmp2 xmp3 dummy} xmp1}}
         {y 1.38 items {
-            xhold/xsi2 xset xhf2 xhb2 xbf2 | {xsg4 xsg5} xsg6 | xsb2 {xmn2l xmn2} | {xmn3f xmn3} xmi2 |
-            tie:vdd {xmndl xmnd} | xmnh {xsp3 xsp4} xrsp xrml xrsm tie:vss -xmn1}}
+            xhold/xsi2 xset xhf2 xhb2 xbf2 | {xsg4 xsg5} xsg6 | xsb2 | {xmn3f xmn3} xmi2 |
+            tie:vdd {xmn2l xmn2} {xmndl xmnd} | xmnh {xsp3 xsp4} xrsp xrml xrsm tie:vss -xmn1}}
     }
     tracks {
         vdd 0 senb {0 15} mlrst 0 sen {1 15} mlrstb 15 mm {1 14} x 12 t 13

@@ -34,7 +34,7 @@ The array uses self-disable sensing. Each 13T cell closes a switch between the m
 
 ## Setting up
 
-You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, Yosys and the `signoff` command on your path. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
+You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, Yosys, Magic, KLayout and the `signoff` command on your path. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
 
 ```
 export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
@@ -48,6 +48,9 @@ make
 | `make test` | unit tests, the whole `signoff run signoff/moucam.toml`, and the open list (this is what CI runs) |
 | `make sim CORNER=ss TEMP=-20 VDD=1.0` | writes, reads back and searches the whole transistor-level macro at one process, temperature and supply |
 | `make mc VDD=1.0` | fixed-seed mismatch runs of the sense amplifier (core) and cell write benches |
+| `make layout` | draws the core (sense amplifier, reset, hold stage and bits 0 to 3) in Magic from the kit's transistor generators, into `build/layout/` |
+| `make extract` | extracts the drawn core and the cell alone, capacitance only, and prints their wire loads |
+| `make picture` | redraws `doc/moucam_core.png` from the drawn core |
 
 ## Results
 
