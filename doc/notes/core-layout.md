@@ -11,10 +11,10 @@ The core is drawn at the word pitch, which is the cell's height, so that words c
 | Part | Width (um) | Height (um) |
 |---|---|---|
 | Cell (`moucam_cell`, placed four times without mirroring) | 8.225 | 7.40 |
-| Sense amplifier, reset and hold stage | 43.59 | 7.40 |
-| Core | 76.49 | 7.40 |
+| Sense amplifier, reset and hold stage | 45.34 | 7.40 |
+| Core | 78.24 | 7.40 |
 
-The pitch is set by 16 Metal2 tracks at 0.42 um, the first and last 0.55 um from the rail centres, and 7.40 um is the smallest height at which the cell's two rows and its tracks fit. The rails are centred on the pitch boundary, so a neighbouring word shares them when it is mirrored. The sense amplifier fits the same pitch, but its nets then share the five free tracks of the channel between its rows over its whole 43.6 um, and this is what loads its internal nodes (see below).
+The pitch is set by 16 Metal2 tracks at 0.42 um, the first and last 0.55 um from the rail centres, and 7.40 um is the smallest height at which the cell's two rows and its tracks fit. The rails are centred on the pitch boundary, so a neighbouring word shares them when it is mirrored. The sense amplifier fits the same pitch, but its nets then share the five free tracks of the channel between its rows over its whole 45.3 um, and this is what loads its internal nodes (see below).
 
 ## How the script draws
 
@@ -29,7 +29,7 @@ If you add or remove a transistor, add or remove its name in a row table, and gi
 | Rule | How it is drawn |
 |---|---|
 | MP2 and MP3 | one group with the tail diffusion shared between them, gates parallel and mirrored about the tail, and a poly dummy gate tied to VDD at each outer end |
-| KP and d sinks | XMN2 with XMN2L and XMND with XMNDL each drawn as one chain, both chains with the switch at the drain end and the long device at the VSS end, next to each other in the NMOS row |
+| KP and d sinks | XMN2 with XMN2L and XMND with XMNDL each drawn as one chain sharing its middle diffusion, next to each other in the NMOS row, both with the long device at the VSS end on the left and the switch at the drain end on the right |
 | Match switches | the cell is one subcell placed by translation only, so every MS3 has the same orientation |
 
 Node d is not on short local Metal1. It runs on a 6.6 um Metal2 piece between SML and MISMATCH, and this is listed in `signoff/pending`.
@@ -69,11 +69,11 @@ The sense amplifier's own nodes carry far more wire than the sizing assumed.
 
 | Node | Wire (fF) |
 |---|---|
-| d | 4.49 (against about 1.2 fF in all that the match path was sized for) |
-| SP | 17.69 |
-| MISMATCH | 17.38 |
-| KP | 8.84 |
-| SEARCH | 7.55 |
+| d | 4.43 (against about 1.2 fF in all that the match path was sized for) |
+| SP | 18.52 |
+| MISMATCH | 17.81 |
+| KP | 9.62 |
+| SEARCH | 7.89 |
 
 ## Core testbench on the extracted core
 
@@ -81,13 +81,13 @@ Because of the probe names above, the row core_function gives no value in `signo
 
 | Corner | Search time, extracted (ns) | Wrong decisions, extracted | Residual (uA) | Extra edges | Search time, schematic (ns) |
 |---|---|---|---|---|---|
-| tt | 3.40 | 2 | 0.44 | 0 | 1.21 |
-| ss_cold | 5.97 | 4 | 0.93 | 0 | 1.98 |
-| ff_hot | 3.14 | 2 | 0.57 | 0 | 1.28 |
-| sf_cold | 5.77 | 5 | no valid value | 0 | 2.12 |
-| fs_cold | 4.16 | 4 | 0.44 | 0 | 1.38 |
+| tt | 3.43 | 2 | 0.48 | 0 | 1.21 |
+| ss_cold | 6.03 | 4 | 0.94 | 0 | 1.98 |
+| ff_hot | 3.16 | 2 | 0.60 | 0 | 1.28 |
+| sf_cold | 5.82 | 5 | no value (the match decides too late for its window) | 0 | 2.12 |
+| fs_cold | 4.21 | 4 | 0.51 | 0 | 1.38 |
 
-The self-disable holds, but every match and most mismatches decide late, so core_function is not met. To find the cause, capacitors were added to the schematic core at sf_cold (build/run/layout_sens_*). ML and SML at their extracted core values add 0.48 ns. On top of that, each fF on d adds 0.29 ns to a match, each fF on SP 0.07 ns and each fF on KP 0.12 ns to a mismatch, and MISMATCH and SEARCH about 0.045 ns each. Node d and SP account for most of the loss. Shorter spans in the sense amplifier can reduce these loads, but the margin of the schematic (about 0.7 ns at sf_cold) is smaller than any two-row layout of this netlist is likely to keep, so the match path and the SP stage must be sized for the extracted loads.
+The self-disable holds, but every match and most mismatches decide late, so core_function is not met. To find the cause, capacitors were added to the schematic core at sf_cold (build/run/layout_sens_*). ML and SML at 15 and 17 fF, near their extracted core values, add 0.48 ns. On top of that, each fF on d adds 0.29 ns to a match, each fF on SP 0.07 ns and each fF on KP 0.12 ns to a mismatch, and MISMATCH and SEARCH about 0.045 ns each. Node d and SP account for most of the loss. Shorter spans in the sense amplifier can reduce these loads, but the margin of the schematic (about 0.7 ns at sf_cold) is smaller than any two-row layout of this netlist is likely to keep, so the match path and the SP stage must be sized for the extracted loads.
 
 ## Failures met while drawing
 
@@ -106,4 +106,4 @@ The self-disable holds, but every match and most mismatches decide late, so core
 
 ## Sign-off
 
-`signoff run signoff/moucam_core.toml` (build/run/layout_signoff) passes drc (the kit's KLayout deck on one thread), lvs (netgen), pex, lock and faults, and gives no value for core_function. The planted fault `tests/faults/tie_via_left_out.patch` leaves out the vias of the rail ties, and LVS then finds VDD missing two NMOS gates and VSS one PMOS gate. Antenna and density rules are not run.
+`signoff run signoff/moucam_core.toml` (build/run/layout_signoff) passes drc (the kit's KLayout deck on one thread), lvs (netgen), pex, lock and faults, and gives no value for core_function, so the run ends SIGNOFF OPEN with that row on the open list in `signoff/pending`. The planted fault `tests/faults/tie_via_left_out.patch` leaves out the vias of the rail ties, and LVS then finds VDD missing two NMOS gates and VSS one PMOS gate. Antenna and density rules are not run.
