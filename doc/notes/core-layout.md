@@ -14,7 +14,7 @@ The core is drawn at the word pitch, which is the cell's height, so that words c
 | Sense amplifier, reset and hold stage | 45.34 | 7.40 |
 | Core | 78.24 | 7.40 |
 
-The pitch is set by 16 Metal2 tracks at 0.42 um, the first and last 0.55 um from the rail centres, and 7.40 um is the smallest height at which the cell's two rows and its tracks fit. The rails are centred on the pitch boundary, so a neighbouring word shares them when it is mirrored. The sense amplifier fits the same pitch, but its nets then share the five free tracks of the channel between its rows over its whole 45.3 um, and this is what loads its internal nodes (see below).
+The pitch is 16 Metal2 tracks at 0.42 um, the first and last 0.55 um from the rail centres. The cell alone fits 15 tracks (6.98 um), but the sense amplifier takes SENB, SEN and MLRSTB from their Metal3 columns to PMOS gates on a 16th track above its PMOS row, so the word pitch is 7.40 um (`make layout` with 15 tracks stops at that track). The rails are centred on the pitch boundary, so a neighbouring word shares them when it is mirrored. The sense amplifier fits the same pitch, but its nets then share the five free tracks of the channel between its rows over its whole 45.3 um, and this is what loads its internal nodes (see below).
 
 ## How the script draws
 
