@@ -6,7 +6,7 @@ The drawn core, `moucam_core`, holds the DMLSA, its match-line reset, the MISMAT
 
 ## Size and pitch
 
-The core is drawn at the word pitch, which is the cell's height, so that words can later stack into the array.
+The core and its cell are drawn at one word pitch, so that words can later stack into the array.
 
 | Part | Width (um) | Height (um) |
 |---|---|---|
