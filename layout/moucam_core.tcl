@@ -1,14 +1,7 @@
 # moucam core layout
 
 set out build/layout
-set pitch_tracks 16
-
-# rules (um)
-array set rule {first 0.55 track 0.42 slot 0.48 well 0.31}
-array set space {
-    m1,m1 0.18 poly,poly 0.18 ndiff,ndiff 0.21 pdiff,pdiff 0.21 ndiff,pdiff 0.62
-    poly,ndiff 0.07 poly,pdiff 0.07
-}
+set pitch 4.94
 
 # ---------------------------------------------------------------- netlists
 
@@ -69,16 +62,14 @@ proc transistors {library cell {prefix ""} {map {}} {skip {}}} {
     return $devices
 }
 
-# split each transistor wider than wmax into equal fingers that share a diffusion
+# split each transistor wider than wmax into equal fingers on the 10 nm grid
 proc fold {devices wmax} {
     set folded {}
-    set fingers {}
     dict for {name dev} $devices {
         set w [dict get $dev w]
         set count 1
         while {$w / $count > $wmax + 1e-9 || abs(round($w / $count * 100) - $w / $count * 100) > 1e-6} {
-            incr count
-            if {$count > 8} {error "$name: $w um cannot be folded into fingers on the grid"}
+            if {[incr count] > 8} {error "$name: $w um cannot be folded into fingers on the grid"}
         }
         if {$count == 1} {
             dict set folded $name $dev
@@ -86,18 +77,9 @@ proc fold {devices wmax} {
         }
         for {set i 1} {$i <= $count} {incr i} {
             dict set folded $name#$i [dict replace $dev w [expr {$w / $count}]]
-            dict lappend fingers $name $name#$i
         }
     }
-    return [list $folded $fingers]
-}
-
-# the transistor that a table name means: the same name, or the one name that ends in /name
-proc resolve {known name} {
-    if {$name in $known} {return $name}
-    set found [lsearch -all -inline -glob $known */$name]
-    if {[llength $found] > 1} {error "the layout name $name is ambiguous: $found"}
-    return [lindex $found 0]
+    return $folded
 }
 
 # ---------------------------------------------------------------- shapes
@@ -105,11 +87,69 @@ proc resolve {known name} {
 proc snap {value} {return [format %.3f [expr {round($value / 0.005) * 0.005}]]}
 
 proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
 proc square {layer x y half} {rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]}
+
+# Metal1 of a net, kept for the short check
+proc m1 {net x1 y1 x2 y2} {
+    lappend ::metal1 [list $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+proc poly {x1 y1 x2 y2 {net ""}} {
+    if {$net ne ""} {lappend ::polys [list $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]}
+    rect poly $x1 $y1 $x2 $y2
+}
+
+# poly contact whose Metal1 runs along y (v) or x (h)
+proc pc {net x y {dir v}} {
+    poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] $net
+    square pc $x $y 0.08
+    set long [expr {$dir eq "v" ? 0.13 : 0.08}]
+    m1 $net [expr {$x - 0.21 + $long}] [expr {$y - $long}] [expr {$x + 0.21 - $long}] [expr {$y + $long}]
+}
+
+# poly contact and via on Metal1 of legal area, 0.35 um wide unless left and right are given
+proc pad {net x y {left ""} {right ""} {row ""}} {
+    pc $net $x $y
+    if {$left eq ""} {lassign [expr {$row ne "" && abs($y - $row) > 0.5 ? {-0.145 0.145} : {-0.175 0.175}}] left right}
+    set dir [expr {min(-$left, $right) >= 0.145 ? "h" : "v"}]
+    set tall [expr {max($dir eq "h" ? 0.13 : 0.145, ceil(0.045 / ($right - $left) / 0.005) * 0.005)}]
+    m1 $net [expr {$x + $left}] [expr {$y - $tall}] [expr {$x + $right}] [expr {$y + $tall}]
+    if {$net ne ""} {via $net $x $y $dir}
+}
+
+# Metal1 from x1 y1 to x2 y2, along y first
+proc path {net width args} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} break
+        m1 $net [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+# a poly gate of a PMOS joined to one of an NMOS below it, jogging half way when they are not aligned
+proc bar {net top bottom} {
+    lassign [pin $top] xt yt - - - wt
+    lassign [pin $bottom] xb yb - - - wb
+    set from [expr {$yt - $wt / 2.0 - 0.17}]
+    set to [expr {$yb + $wb / 2.0 + 0.17}]
+    set middle [expr {($from + $to) / 2.0}]
+    poly [expr {$xt - 0.065}] [expr {$middle - 0.065}] [expr {$xt + 0.065}] $from $net
+    poly [expr {min($xt, $xb) - 0.065}] [expr {$middle - 0.065}] [expr {max($xt, $xb) + 0.065}] [expr {$middle + 0.065}] $net
+    poly [expr {$xb - 0.065}] $to [expr {$xb + 0.065}] [expr {$middle + 0.065}] $net
+}
+
+# via from Metal1 to the net's Metal2 at y, with a landing long in x (h) or y (v)
+proc via {net x y {dir h}} {
+    square via1 $x $y 0.1
+    set wide [expr {$dir eq "h" ? 0.145 : 0.105}]
+    m1 $net [expr {$x - $wide}] [expr {$y - 0.25 + $wide}] [expr {$x + $wide}] [expr {$y + 0.25 - $wide}]
+    dict lappend ::vias "$net $y" $x
+}
 
 # generate a transistor once and find its contact offset
 proc device {model w l} {
@@ -121,688 +161,482 @@ proc device {model w l} {
         set edit [cellname list self]
         load $cell
         select top cell
-        lassign [box values] x1 y1 x2 y2
-        box $x1 $y1 0 $y2
         select clear
         select area [expr {$model eq "sg13_lv_nmos" ? "ndiffc" : "pdiffc"}]
         lassign [select bbox] cx1 cy1 cx2 cy2
         select clear
         load $edit
-        set made($key) [dict create cell $cell contact [expr {-($cx1 + $cx2) / 2.0}] \
-            diff [expr {max($w / 2.0, 0.15)}] poly [expr {$w / 2.0 + 0.18}]]
+        set made($key) [dict create cell $cell offset [expr {($cx2 - $cx1) / 2.0 - 0.08}]]
     }
     return $made($key)
 }
 
-# via from Metal1 to a Metal2 track, or a Metal1 bridge to a via of the same net that lies too close for another
-proc via1 {net x y} {
-    global vias
-    set key "$net $y"
-    rect metal1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-    foreach other [expr {[dict exists $vias $key] ? [dict get $vias $key] : {}}] {
-        if {abs($other - $x) < 0.41} {
-            rect metal1 [expr {min($x, $other) - 0.105}] [expr {$y - 0.22}] [expr {max($x, $other) + 0.105}] [expr {$y + 0.22}]
-            return
-        }
-    }
-    square via1 $x $y 0.1
-    dict lappend vias $key $x
-}
-
-# poly contact under a Metal1 pad of legal area
-proc gate_pad {x y} {
-    square poly $x $y 0.15
-    square pc $x $y 0.08
-    rect metal1 [expr {$x - 0.105}] [expr {$y - 0.22}] [expr {$x + 0.105}] [expr {$y + 0.22}]
-}
-
-# ---------------------------------------------------------------- wiring rules
-
-proc track_y {index} {return [expr {$::rule(first) + $::rule(track) * $index}]}
-
-# the rail that a terminal of this kind reaches directly, if any
-proc rail_of {net model} {
-    if {$net eq "vss" && $model in {sg13_lv_nmos tie}} {return 0.0}
-    if {$net eq "vdd" && $model in {sg13_lv_pmos tie}} {return $::height}
-    return ""
-}
-
-# the ys that a terminal reaches: its rail, else the nearest track of its net, or one each side for a link
-proc targets {region net model y link} {
-    set rail [rail_of $net $model]
-    if {$rail ne ""} {return [list $rail]}
-    if {![dict exists $region tracks $net]} {return {}}
-    set ys [lmap index [dict get $region tracks $net] {track_y $index}]
-    set below [lsort -real -decreasing [lmap t $ys {if {$t < $y} {set t} else continue}]]
-    set above [lsort -real [lmap t $ys {if {$t > $y} {set t} else continue}]]
-    if {$link} {return [concat [lrange $below 0 0] [lrange $above 0 0]]}
-    set nearest [lindex [concat $below $above] 0]
-    foreach t [concat $below $above] {if {abs($t - $y) < abs($nearest - $y)} {set nearest $t}}
-    return [list $nearest]
-}
-
-proc sides {ys y} {lsort -unique [lmap t $ys {expr {$t > $y ? "up" : "down"}}]}
-
 # ---------------------------------------------------------------- regions
 
-# spacing of two layers across neighbouring groups
-proc gap {a b} {
-    global space
-    foreach key [list $a,$b $b,$a] {if {[info exists space($key)]} {return $space($key)}}
-    return ""
-}
-
-proc widen {extents layer x1 x2} {
-    if {[dict exists $extents $layer]} {
-        lassign [dict get $extents $layer] a b
-        set x1 [expr {min($a, $x1)}]
-        set x2 [expr {max($b, $x2)}]
+# the devices that a table name means: itself, its fingers, or the one device whose name ends in /name
+proc resolve {devices name} {
+    foreach pattern [list $name */$name] {
+        set found [lsort -dictionary [dict keys $devices $pattern]]
+        if {$found eq ""} {set found [lsort -dictionary [dict keys $devices $pattern#*]]}
+        if {$found ne ""} {break}
     }
-    dict set extents $layer [list $x1 $x2]
-    return $extents
-}
-
-# build one group of a row (a transistor, a chain sharing diffusion, a tie or a gap) around x = 0
-proc group {region devices item y depth} {
-    set elements {}
-    set names [lmap name $item {if {$name eq "dummy"} continue; set name}]
-    set right ""
-    foreach name $names {
-        set mirror [string match -* $name]
-        set name [string trimleft $name -]
-        if {[string match tie:* $name]} {
-            lappend elements [dict create kind tie net [string range $name 4 end] x 0.0]
-        } elseif {$name eq "gap"} {
-            lappend elements [dict create kind gap x 0.0]
-        } elseif {![dict exists $devices $name]} {
-            error "the layout places $name, which the netlist lacks"
-        } else {
-            set dev [dict get $devices $name]
-            dict with dev {}
-            set shape [device $model $w $l]
-            set offset [dict get $shape contact]
-            if {$right eq ""} {
-                set next [string trimleft [lindex $names [expr {[lsearch $names *$name] + 1}]] -]
-                set flip [expr {$next ne "" ? $d in [list [dict get $devices $next d] [dict get $devices $next s]] : $mirror}]
-                set x 0.0
-            } else {
-                if {$d eq $right} {set flip 0} elseif {$s eq $right} {set flip 1} else {error "$name shares no diffusion with its left neighbour"}
-                set last [lindex $elements end]
-                set x [expr {[dict get $last x] + [dict get $last offset] + $offset}]
-            }
-            set right [expr {$flip ? $d : $s}]
-            lappend elements [dict merge $dev $shape [dict create kind device name $name x $x offset $offset flip $flip depth $depth]]
-        }
-    }
-    set chain [lsearch -all [lmap e $elements {dict get $e kind}] device]
-    set dummy_left [expr {[lindex $item 0] eq "dummy"}]
-    set dummy_right [expr {[lindex $item end] eq "dummy"}]
-    foreach {flag at side} [list $dummy_left 0 -1 $dummy_right end 1] {
-        if {!$flag} continue
-        set next [lindex $elements [lindex $chain $at]]
-        set x [expr {[dict get $next x] + $side * ([dict get $next offset] + 0.285)}]
-        lappend elements [dict create kind dummy x $x model [dict get $next model] poly [dict get $next poly]]
-    }
-
-    # terminals, their targets and the gate contact of each transistor
-    set extents {}
-    set depth 0.0
-    set links [dict get $region links]
-    for {set i 0} {$i < [llength $elements]} {incr i} {
-        set element [lindex $elements $i]
-        set kind [dict get $element kind]
-        set x [dict get $element x]
-        if {$kind eq "device"} {
-            dict with element {}
-            set xl [expr {$x - $offset}]
-            set xr [expr {$x + $offset}]
-            dict set element pins d [expr {$flip ? $xr : $xl}]
-            dict set element pins s [expr {$flip ? $xl : $xr}]
-            set used {}
-            foreach pin {d s g} {
-                if {[dict exists $region pins $name.$pin]} {
-                    set ys [lmap index [dict get $region pins $name.$pin] {track_y $index}]
-                } else {
-                    set ys [targets $region [set $pin] $model $y [expr {"$name.$pin" in $links}]]
-                }
-                dict set element targets $pin $ys
-                if {$pin ne "g"} {lappend used {*}[sides $ys $y]}
-            }
-            set slot ""
-            set clash [llength [lmap one [sides [dict get $element targets g] $y] {if {$one in $used} {set one} else continue}]]
-            if {$clash && $name ni [dict get $region center]} {
-                if {$i == [lindex $chain end] && !$dummy_right} {
-                    set slot [expr {$xr + $::rule(slot)}]
-                } elseif {$i == [lindex $chain 0] && !$dummy_left} {
-                    set slot [expr {$xl - $::rule(slot)}]
-                } else {
-                    error "the gate of $name meets its own diffusion wiring and has no free side"
-                }
-                set extents [widen $extents m1 [expr {$slot - 0.105}] [expr {$slot + 0.105}]]
-                set extents [widen $extents poly [expr {$slot - 0.15}] [expr {$slot + 0.15}]]
-            }
-            dict set element slot $slot
-            set extents [widen $extents [expr {$model eq "sg13_lv_nmos" ? "ndiff" : "pdiff"}] [expr {$xl - 0.15}] [expr {$xr + 0.15}]]
-            if {$model eq "sg13_lv_pmos"} {set depth [expr {max($depth, $diff)}]}
-            set extents [widen $extents m1 [expr {$xl - 0.13}] [expr {$xr + 0.13}]]
-            set extents [widen $extents poly [expr {$x - $l / 2.0}] [expr {$x + $l / 2.0}]]
-        } elseif {$kind eq "dummy"} {
-            set extents [widen $extents poly [expr {$x - 0.15}] [expr {$x + 0.15}]]
-            set extents [widen $extents m1 [expr {$x - 0.105}] [expr {$x + 0.105}]]
-        } elseif {$kind eq "tie"} {
-            set net [dict get $element net]
-            dict set element targets [concat [rail_of $net tie] [targets $region $net none $y 0]]
-            set extents [widen $extents m1 -0.105 0.105]
-        } else {
-            set extents [widen $extents m1 -0.21 0.21]
-        }
-        lset elements $i $element
-    }
-    return [dict create elements $elements extents $extents depth $depth]
-}
-
-# poly from a gate to a pad on its track, joined to a pad of the same net that lies too close for another,
-# or to a pad strapped to its rail
-proc riser {x from to net {width 0.13}} {
-    global height pads
-    if {$to == 0 || $to == $height} {
-        set pad [expr {$to == 0 ? 0.4 : $height - 0.4}]
-        rect metal1 [expr {$x - 0.105}] $to [expr {$x + 0.105}] $pad
-        gate_pad $x $pad
-    } else {
-        set pad $to
-        set key "$net $to"
-        set near [lmap other [expr {[dict exists $pads $key] ? [dict get $pads $key] : {}}] {
-            if {abs($other - $x) < 0.6} {set other} else continue
-        }]
-        if {$near ne ""} {
-            set other [lindex $near 0]
-            rect poly [expr {min($x, $other) - 0.15}] [expr {$to - 0.15}] [expr {max($x, $other) + 0.15}] [expr {$to + 0.15}]
-        } else {
-            gate_pad $x $pad
-            via1 $net $x $pad
-            dict lappend pads $key $x
-        }
-    }
-    rect poly [expr {$x - $width / 2.0}] $from [expr {$x + $width / 2.0}] $pad
-}
-
-# Metal1 from a contact to each of its targets, or a stub of legal area
-proc stub {x y net ys} {
-    global height vias
-    if {$ys eq ""} {
-        rect metal1 [expr {$x - 0.105}] [expr {$y - 0.22}] [expr {$x + 0.105}] [expr {$y + 0.22}]
-    }
-    foreach to $ys {
-        if {$to == 0 || $to == $height} {
-            rect metal1 [expr {$x - 0.105}] [expr {min($y, $to)}] [expr {$x + 0.105}] [expr {max($y, $to)}]
-        } else {
-            rect metal1 [expr {$x - 0.105}] [expr {min($y, $to) - 0.15}] [expr {$x + 0.105}] [expr {max($y, $to) + 0.15}]
-            via1 $net $x $to
-        }
-    }
-}
-
-proc draw_element {element gx y} {
-    global height
-    set kind [dict get $element kind]
-    switch $kind {
-        device {
-            dict with element {}
-            set x [expr {$gx + [dict get $element x]}]
-            puts "place: $name x [snap $x] y $y mirrored $flip gate [expr {$slot eq "" ? "centre" : "side"}]"
-            box 0 0 0 0
-            getcell $cell child 0 0 parent [snap $x]um [snap $y]um
-            foreach pin {d s} {
-                set px [expr {$gx + [dict get $pins $pin]}]
-                set ::pin_x($name.$pin) $px
-                stub $px $y [set $pin] [dict get $targets $pin]
-            }
-            set ys [dict get $targets g]
-            if {$ys eq ""} {error "the gate of $name reaches no track of $g"}
-            set ::pin_x($name.g) $x
-            if {$slot eq ""} {
-                set width [expr {max(0.13, min($l, 0.3))}]
-                foreach to $ys {riser $x [expr {$y + ($to > $y ? 1 : -1) * ($poly - 0.01)}] $to $g $width}
-                return
-            }
-            set sx [expr {$gx + $slot}]
-            foreach side [sides $ys $y] {
-                set sign [expr {$side eq "up" ? 1 : -1}]
-                set bar [expr {$y + $sign * ($depth + 0.07)}]
-                set outer [expr {$bar + $sign * 0.13}]
-                set end [expr {$y + $sign * ($poly - 0.01)}]
-                rect poly [expr {$x - $l / 2.0}] [expr {min($end, $outer)}] [expr {$x + $l / 2.0}] [expr {max($end, $outer)}]
-                rect poly [expr {min($x - 0.065, $sx - 0.15)}] [expr {min($bar, $outer)}] [expr {max($x + 0.065, $sx + 0.15)}] [expr {max($bar, $outer)}]
-                foreach to $ys {
-                    if {($to > $y) == ($sign > 0)} {riser $sx [expr {$outer - $sign * 0.01}] $to $g 0.3}
-                }
-            }
-        }
-        dummy {
-            set x [expr {$gx + [dict get $element x]}]
-            set end [dict get $element poly]
-            rect poly [expr {$x - 0.065}] [expr {$y - $end}] [expr {$x + 0.065}] [expr {$y + $end}]
-            if {[dict get $element model] eq "sg13_lv_nmos"} {
-                riser $x [expr {$y - $end + 0.01}] 0 vss
-            } else {
-                riser $x [expr {$y + $end - 0.01}] $height vdd
-            }
-        }
-        tie {
-            set x [expr {$gx + [dict get $element x]}]
-            set ys [dict get $element targets]
-            set from [lindex $ys 0]
-            foreach to [lrange $ys 1 end] {
-                rect metal1 [expr {$x - 0.105}] [expr {min($from, $to) - 0.15}] [expr {$x + 0.105}] [expr {max($from, $to) + 0.15}]
-                via1 [dict get $element net] $x $to
-            }
-        }
-    }
-}
-
-# the leftmost x at which a group keeps its spacing to the groups left of it and to the region's edge
-proc fit {built right x0 margin} {
-    set x -1e9
-    dict for {layer range} [dict get $built extents] {
-        set low [lindex $range 0]
-        set x [expr {max($x, $x0 + [dict get $margin $layer] - $low)}]
-        dict for {other edge} $right {
-            set need [gap $other $layer]
-            if {$need ne ""} {set x [expr {max($x, $edge + $need - $low)}]}
-        }
-    }
-    return [snap $x]
-}
-
-proc extend {right built x} {
-    dict for {layer range} [dict get $built extents] {
-        set edge [expr {$x + [lindex $range 1]}]
-        if {![dict exists $right $layer] || [dict get $right $layer] < $edge} {dict set right $layer $edge}
-    }
-    return $right
-}
-
-proc bounds {built x} {
-    set low ""
-    set high ""
-    dict for {layer range} [dict get $built extents] {
-        lassign $range a b
-        if {$low eq "" || $x + $a < $low} {set low [expr {$x + $a}]}
-        if {$high eq "" || $x + $b > $high} {set high [expr {$x + $b}]}
-    }
-    return [list $low $high]
-}
-
-# the vertical wiring of a placed group: net, x and the y range of each riser and stub
-proc terminals {built gx y} {
-    set found {}
-    foreach element [dict get $built elements] {
-        set kind [dict get $element kind]
-        if {$kind eq "device"} {
-            foreach pin {d s g} {
-                set net [dict get $element $pin]
-                if {$pin eq "g"} {
-                    set slot [dict get $element slot]
-                    set x [expr {$gx + ($slot eq "" ? [dict get $element x] : $slot)}]
-                } else {
-                    set x [expr {$gx + [dict get $element pins $pin]}]
-                    lappend found [list $net $x [expr {$y - 0.3}] [expr {$y + 0.3}] 0]
-                }
-                foreach to [dict get $element targets $pin] {
-                    lappend found [list $net $x [expr {min($y, $to) - 0.22}] [expr {max($y, $to) + 0.22}] [expr {$pin eq "g"}]]
-                }
-            }
-        } elseif {$kind eq "tie"} {
-            set ys [dict get $element targets]
-            lappend found [list [dict get $element net] [expr {$gx + [dict get $element x]}] \
-                [expr {[tcl::mathfunc::min {*}$ys] - 0.22}] [expr {[tcl::mathfunc::max {*}$ys] + 0.22}] 0]
-        }
-    }
+    if {$found eq ""} {error "the layout places $name, which the netlist lacks"}
+    if {[llength [lsort -unique [lmap one $found {regsub {#.*} $one ""}]]] > 1} {error "the layout name $name is ambiguous"}
     return $found
 }
 
-# whether any riser or stub comes too close to one of another net in the rows above
-proc clashes {mine theirs} {
-    foreach a $mine {
-        lassign $a net x low high gate
-        foreach b $theirs {
-            lassign $b net2 x2 low2 high2 gate2
-            set near [expr {$gate && $gate2 ? 0.49 : 0.4}]
-            if {$net ne $net2 && abs($x - $x2) < $near && $low < $high2 + 0.2 && $low2 < $high + 0.2} {return 1}
+# place the chains of each row and return every terminal as name.pin -> {x y net row model w l}
+proc place {region devices} {
+    global pins extents
+    set pins {}
+    set extents {}
+    set rows [dict get $region rows]
+    set x [dict map {r row} $rows {set row ""}]
+    set last [dict map {r row} $rows {set row ""}]
+    set segments [dict map {r row} $rows {split [string map {| \x01} [dict get $row items]] \x01}]
+    set count [tcl::mathfunc::max {*}[lmap one [dict values $segments] {llength $one}]]
+    for {set k 0} {$k < $count} {incr k} {
+
+        # start every row's part of the segment at the same x, clear of all rows
+        if {$k > 0} {
+            set start [tcl::mathfunc::max {*}[lmap one [dict values $last] {expr {$one eq "" ? 0.3 : $one + 0.51}}]]
+            set x [dict map {r row} $x {set start}]
+        }
+        dict for {r row} $rows {
+            set y [dict get $row y]
+            foreach item [lindex [dict get $segments $r] $k] {
+                if {[string match +* $item]} {
+                    set base [expr {[dict get $x $r] ne "" ? [dict get $x $r] : [dict get $last $r] eq "" ? 0.3 : [dict get $last $r] + 0.51}]
+                    dict set x $r [expr {$base + [string range $item 1 end]}]
+                    continue
+                }
+                if {[string is double $item]} {dict set x $r $item; continue}
+                set prefer [expr {[string index [lindex $item 0] 0] eq "-"}]
+                set names [concat {*}[lmap name $item {expr {$name eq "dummy" ? "dummy" : [resolve $devices [string trimleft $name -]]}}]]
+                set at [dict get $x $r]
+                if {$at eq ""} {
+                    set at [expr {[dict get $last $r] eq "" ? 0.3 : [dict get $last $r] + ([lindex $names 0] eq "dummy" ? 0.57 : 0.51)}]
+                } elseif {[lindex $names 0] eq "dummy"} {
+                    set at [expr {$at + 0.57}]
+                }
+                set start $at
+
+                # chain the devices so that each shares a contact with the next, trying both ends first
+                set real [lmap name $names {if {$name eq "dummy"} continue; set name}]
+                foreach first [expr {$prefer ? {1 0} : {0 1}}] {
+                    set flips {}
+                    set left ""
+                    foreach name $real {
+                        set dev [dict get $devices $name]
+                        if {$left eq ""} {
+                            set flip $first
+                        } elseif {[dict get $dev d] eq $left} {
+                            set flip 0
+                        } elseif {[dict get $dev s] eq $left} {
+                            set flip 1
+                        } else {
+                            set flips ""
+                            break
+                        }
+                        lappend flips $flip
+                        set left [dict get $dev [expr {$flip ? "d" : "s"}]]
+                    }
+                    if {$flips ne ""} break
+                }
+                if {$flips eq ""} {error "the chain $item shares no contact between two of its devices"}
+                foreach name $real flip $flips {
+                    set dev [dict get $devices $name]
+                    dict with dev {}
+                    set shape [device $model $w $l]
+                    set offset [dict get $shape offset]
+                    set gx [expr {$at + $offset}]
+                    box 0 0 0 0
+                    flatten -doinplace [getcell [dict get $shape cell] child 0 0 parent [snap $gx]um [snap $y]um]
+                    set right [expr {$gx + $offset}]
+                    dict set pins $name.g [list $gx $y $g $r $model $w $l]
+                    dict set pins $name.d [list [expr {$flip ? $right : $at}] $y $d $r $model $w $l]
+                    dict set pins $name.s [list [expr {$flip ? $at : $right}] $y $s $r $model $w $l]
+                    set at $right
+                }
+
+                # poly dummies beside the chain's ends, joined to the gate next to them outside the row
+                foreach {flag edge side gate} [list [expr {[lindex $names 0] eq "dummy"}] $start -1 [lindex $real 0] \
+                        [expr {[lindex $names end] eq "dummy"}] $at 1 [lindex $real end]] {
+                    if {!$flag} continue
+                    lassign [dict get $pins $gate.g] gx - net - - gw
+                    set dx [expr {$edge + $side * 0.285}]
+                    set sign [expr {$model eq "sg13_lv_pmos" ? -1 : 1}]
+                    set by [expr {$y + $sign * ($gw / 2.0 + 0.29)}]
+                    poly [expr {$dx - 0.065}] [expr {$by - $sign * 0.065}] [expr {$dx + 0.065}] [expr {$y - $sign * ($gw / 2.0 + 0.18)}] $net
+                    poly [expr {min($dx - 0.065, $gx)}] [expr {$by - 0.065}] [expr {max($dx + 0.065, $gx)}] [expr {$by + 0.065}] $net
+                }
+                set top [expr {$y + [tcl::mathfunc::max {*}[lmap name $real {dict get $devices $name w}]] / 2.0}]
+                lappend extents [list $r [expr {$start - 0.15}] [expr {$at + 0.15}] $model $top]
+                dict set last $r [expr {[lindex $names end] eq "dummy" ? $at + 0.06 : $at}]
+                dict set x $r ""
+            }
         }
     }
-    return 0
+    return $pins
 }
 
-# lay out one region from its table, from x0 to the right, and return its extent and tracks
-proc draw_region {region devices x0} {
-    global height pitch_tracks rule vias pads pin_x
-    set margin {m1 0.15 poly 0.09 ndiff 0.31 pdiff 0.31}
-    set vias {}
-    set pads {}
-    array unset pin_x
+# the terminal that a table name means (a device's first finger if it is folded), and its x or y
+proc pin {name} {
+    regexp {^(.*)\.([dgs])$} $name -> device which
+    foreach pattern [list $device */$device $device#1 */$device#1] {
+        if {[dict exists $::pins $pattern.$which]} {return [dict get $::pins $pattern.$which]}
+        set found [dict keys $::pins $pattern.$which]
+        if {[llength $found] == 1} {return [dict get $::pins [lindex $found 0]]}
+    }
+    error "no terminal $name is placed"
+}
+proc px {name} {lindex [pin $name] 0}
+proc py {name} {lindex [pin $name] 1}
 
-    # resolve the table's names, fold wide transistors and append any that the table leaves out
-    set original $devices
-    lassign [fold $devices [dict get $region wmax]] devices fingers
-    set known [concat [dict keys $devices] [dict keys $fingers]]
-    set named {}
-    set rows {}
-    foreach row [dict get $region rows] {
-        set items {}
-        foreach item [dict get $row items] {
-            if {$item eq "|"} {lappend items $item; continue}
-            set names {}
-            foreach name $item {
-                if {$name in {dummy gap} || [string match tie:* $name]} {lappend names $name; continue}
-                set mirror [string match -* $name]
-                set full [resolve $known [string trimleft $name -]]
-                if {$full eq ""} {puts "layout: $name is not in the netlist and is left out"; continue}
-                lappend named $full
-                set parts [expr {[dict exists $fingers $full] ? [dict get $fingers $full] : $full}]
-                if {$mirror} {set parts [lmap part $parts {set part -$part}]}
-                lappend names {*}$parts
-            }
-            if {[lsearch -not -all -inline -regexp $names {^(dummy|gap)$}] ne ""} {lappend items $names}
-        }
-        lappend rows [dict replace $row items $items]
+# the track of a terminal: its own, else the nearest of its net that a gate can reach beside its row
+proc track_of {region pin y net {clear 0.0}} {
+    if {[dict exists $region pins $pin]} {return [lindex [dict get $region pins $pin] 1]}
+    if {![dict exists $region tracks $net]} {return ""}
+    set best ""
+    foreach t [dict get $region tracks $net] {
+        if {abs($t - $y) < $clear} continue
+        if {$best eq "" || abs($t - $y) < abs($best - $y)} {set best $t}
     }
-    dict for {name dev} $original {
-        if {$name in $named} continue
-        set r [expr {[dict get $dev model] eq "sg13_lv_pmos" ? 0 : [llength $rows] - 1}]
-        set row [lindex $rows $r]
-        dict lappend row items [expr {[dict exists $fingers $name] ? [dict get $fingers $name] : $name}]
-        lset rows $r $row
-        puts "layout: $name is not in the table and is appended to row $r"
-    }
-    set expand {{known fingers spec} {
-        lassign [split $spec .] name pin
-        set full [resolve $known $name]
-        if {$full eq ""} {return {}}
-        lmap one [expr {[dict exists $fingers $full] ? [dict get $fingers $full] : $full}] {expr {$pin eq "" ? $one : "$one.$pin"}}
-    }}
-    foreach key {links center} {
-        dict set region $key [concat {*}[lmap spec [dict get $region $key] {apply $expand $known $fingers $spec}]]
-    }
-    set pins {}
-    dict for {spec indices} [dict get $region pins] {
-        foreach one [apply $expand $known $fingers $spec] {dict set pins $one $indices}
-    }
-    dict set region pins $pins
-    set rows [lmap row $rows {
-        set depth 0.15
-        foreach item [dict get $row items] {
-            foreach name [string map {- {}} $item] {
-                if {[dict exists $devices $name]} {set depth [expr {max($depth, [dict get $devices $name w] / 2.0)}]}
-            }
-        }
-        dict replace $row depth $depth
-    }]
-    dict set region rows $rows
-    set nets [lsort -unique [concat {*}[lmap dev [dict values $devices] {dict values [dict filter $dev key d g s]}]]]
-    foreach key {tracks reach columns} {
-        set renamed {}
-        dict for {net value} [dict get $region $key] {
-            set full [resolve $nets $net]
-            if {$full eq ""} {set full $net}
-            dict set renamed $full $value
-        }
-        dict set region $key $renamed
-    }
+    return $best
+}
 
-    # place the groups of each row, aligning the rows at each | and keeping each row's terminals clear of the rows above
-    set placed {}
-    set rights {}
-    set above {}
-    foreach row $rows {lappend rights {}; lappend placed {}; lappend above {}}
-    set segments [lmap row $rows {split [string map {| \x01} [dict get $row items]] \x01}]
-    set count [tcl::mathfunc::max {*}[lmap s $segments {llength $s}]]
-    for {set k 0} {$k < $count} {incr k} {
-        set spans {}
-        set starts {}
-        for {set r 0} {$r < [llength $rows]} {incr r} {
-            set y [dict get [lindex $rows $r] y]
-            set right [lindex $rights $r]
-            lappend starts [llength [lindex $placed $r]]
-            set low ""
-            set high ""
-            foreach item [lindex $segments $r $k] {
-                set built [group $region $devices $item $y [dict get [lindex $rows $r] depth]]
-                set x [fit $built $right $x0 $margin]
-                set right [extend $right $built $x]
-                lassign [bounds $built $x] a b
-                if {$low eq "" || $a < $low} {set low $a}
-                if {$high eq "" || $b > $high} {set high $b}
-                lset placed $r [concat [lindex $placed $r] [list [list $x $y $built]]]
-            }
-            lappend spans [list $low $high]
-        }
-
-        # centre each row's part of the segment on the widest, then nudge it clear of the rows above
-        set widest 0.0
-        foreach span $spans {if {[lindex $span 0] ne ""} {set widest [expr {max($widest, [lindex $span 1] - [lindex $span 0])}]}}
-        for {set r 0} {$r < [llength $rows]} {incr r} {
-            lassign [lindex $spans $r] low high
-            set row [lindex $placed $r]
-            set right [lindex $rights $r]
-            set shift [expr {$low eq "" ? 0.0 : [snap [expr {($widest - ($high - $low)) / 2.0}]]}]
-            set clear [concat {*}[lrange $above 0 [expr {$r - 1}]]]
-            for {set i [lindex $starts $r]} {$i < [llength $row]} {incr i} {
-                lassign [lindex $row $i] x y built
-                set x [expr {max($x + $shift, [fit $built $right $x0 $margin])}]
-                for {set step 0} {$step < 80 && [clashes [terminals $built $x $y] $clear]} {incr step} {
-                    set x [expr {$x + 0.05}]
-                }
-                if {$step == 80} {error "[lindex [dict get $built elements] 0] finds no place clear of the row above"}
-                lset row $i 0 $x
-                set right [extend $right $built $x]
-                lset above $r [concat [lindex $above $r] [terminals $built $x $y]]
-            }
-            lset placed $r $row
-            lset rights $r $right
-        }
-        set joint {}
-        foreach right $rights {
-            dict for {layer edge} $right {
-                if {![dict exists $joint $layer] || [dict get $joint $layer] < $edge} {dict set joint $layer $edge}
-            }
-        }
-        set rights [lmap right $rights {set joint}]
+# wire every terminal whose net has a track, and give every contact Metal1 of legal area
+proc connect {region} {
+    global pins
+    set full {}
+    dict for {spec value} [dict get $region pins] {
+        regexp {^(.*)\.([dgs])$} $spec -> device which
+        set found [concat [dict keys $pins $spec] [dict keys $pins */$spec] [dict keys $pins $device#*.$which] [dict keys $pins */$device#*.$which]]
+        if {$found eq ""} {error "the pin table names $spec, which is not placed"}
+        foreach one $found {dict set full $one $value}
     }
-    set x1 $x0
-    dict for {layer edge} [lindex $rights 0] {set x1 [expr {max($x1, $edge + [dict get $margin $layer])}]}
-    dict for {net spec} [dict get $region columns] {
-        if {[string is double $spec]} {set x1 [expr {max($x1, $x0 + $spec + 0.3)}]}
-    }
-    set x1 [snap $x1]
-
-    # draw the transistors and their risers
-    foreach row $placed {
-        foreach entry $row {
-            lassign $entry gx y built
-            foreach element [dict get $built elements] {draw_element $element $gx $y}
+    dict set region pins $full
+    dict for {pin info} $pins {
+        lassign $info x y net r model w l
+        set land [dict get $region rows $r land]
+        set sign [expr {$land eq "up" ? 1 : -1}]
+        set t [track_of $region $pin $y $net [expr {[string match *.g $pin] ? max($w, 0.3) / 2.0 + 0.22 : 0.0}]]
+        set rail [expr {$net eq "vss" ? 0.0 : $net eq "vdd" ? $::pitch : ""}]
+        if {$rail ne "" && ![string match *.g $pin] && ($net eq "vss") == ($model eq "sg13_lv_nmos")} {
+            m1 $net [expr {$x - 0.105}] $y [expr {$x + 0.105}] $rail
+            continue
         }
-    }
-
-    # draw the Metal3 columns, which must keep their spacing
-    set columns {}
-    dict for {net spec} [dict get $region columns] {
-        if {[string is double $spec]} {
-            set x [expr {$x0 + $spec}]
+        if {[string match *.g $pin]} {
+            if {$t eq "" || $t eq "none"} continue
+            set pad [expr {[dict exists $region pins $pin] ? [dict get $region pins $pin] : {0.0 0}}]
+            lassign $pad dx - left right
+            set up [expr {$t > $y ? 1 : -1}]
+            set edge [expr {$y + $up * ($w / 2.0 + 0.05)}]
+            set half [expr {max(0.065, min($l, 0.3) / 2.0)}]
+            poly [expr {$x - $half}] $edge [expr {$x + $half}] $t $net
+            # A jog that would leave a notch beside the pad is drawn as tall as the pad.
+            set tall [expr {abs($dx) > $half + 0.15 && abs($dx) < $half + 0.33 ? 0.15 : 0.065}]
+            if {$dx != 0} {poly $x [expr {$t - $tall}] [expr {$x + $dx}] [expr {$t + $tall}] $net}
+            pad $net [expr {$x + $dx}] $t $left $right $y
+        } elseif {$t eq "none"} {
+            continue
+        } elseif {$t eq "" || abs($t - $y) < 1e-6} {
+            m1 $net [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + $sign * 0.3}]
+            if {$t ne ""} {via $net $x $t}
         } else {
-            regexp {^([^+-]+)([+-][0-9.]+)?$} $spec -> spec shift
-            set x [expr {$pin_x([lindex [apply $expand $known $fingers $spec] 0]) + ($shift eq "" ? 0 : $shift)}]
-        }
-        puts "column: $net [snap $x]"
-        dict for {other at} $columns {
-            if {abs($at - $x) < 0.41} {error "the Metal3 columns of $net and $other lie [snap [expr {abs($at - $x)}]] um apart"}
-        }
-        dict set columns $net $x
-        rect metal3 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $height
-        foreach index [dict get $region tracks $net] {
-            square via2 $x [track_y $index] 0.1
-            dict lappend vias "$net [track_y $index]" $x
+            m1 $net [expr {$x - 0.105}] $y [expr {$x + 0.105}] $t
+            set dir [expr {[dict exists $region pins $pin] ? [lindex [dict get $region pins $pin] 2] : ""}]
+            via $net $x $t [expr {$dir eq "" ? "v" : $dir}]
         }
     }
+}
 
-    # draw each net's track pieces and check that they fit
+# Metal2 pieces from the vias of each net, checked for fit, and the Metal3 columns
+proc tracks {region x0 x1} {
+    global pitch vias
+    set columns {}
+    foreach {net spec} [dict get $region columns] {
+        lassign [concat $spec 0 $pitch] at low high
+        if {![string is double $at]} {
+            regexp {^([^+]+?)([+-][0-9.]+)?$} $at -> pin shift
+            set at [expr {[px $pin] + ($shift eq "" ? 0 : $shift)}]
+        }
+        foreach other $columns {
+            lassign $other x2 low2 high2
+            if {abs($x2 - $at) < 0.41 && $low < $high2 + 0.21 && $low2 < $high + 0.21} {
+                error "the Metal3 of $net comes [snap [expr {abs($x2 - $at)}]] um from another"
+            }
+        }
+        lappend columns [list $at $low $high]
+        rect metal3 [expr {$at - 0.1}] $low [expr {$at + 0.1}] $high
+        if {$low == 0} {dict set ::places $net [list metal3 $at [expr {$pitch / 2.0}]]}
+        foreach y [dict get $region tracks $net] {
+            if {$y < $low || $y > $high} continue
+            square via2 $at $y 0.1
+            dict lappend vias "$net $y" $at
+        }
+    }
     set pieces {}
-    dict for {net indices} [dict get $region tracks] {
-        foreach index $indices {
-            if {$index < 0 || $index >= $pitch_tracks} {error "track $index of $net lies outside the word pitch ($pitch_tracks tracks)"}
-            set y [track_y $index]
-            set xs [expr {[dict exists $vias "$net $y"] ? [dict get $vias "$net $y"] : {}}]
-            set reach [expr {[dict exists $region reach $net] ? [dict get $region reach $net] : {}}]
-            if {$xs eq "" && $reach eq ""} continue
-            set low [expr {$xs eq "" ? $x1 : [tcl::mathfunc::min {*}$xs] - 0.15}]
-            set high [expr {$xs eq "" ? $x0 : [tcl::mathfunc::max {*}$xs] + 0.15}]
-            if {$high - $low < 0.74} {
-                set middle [expr {($low + $high) / 2.0}]
-                set low [expr {$middle - 0.37}]
-                set high [expr {$middle + 0.37}]
-            }
-            # A piece that ends near an edge keeps half the spacing to the next region's pieces.
-            if {$low < $x0 + 0.105} {set high [expr {$high + $x0 + 0.105 - $low}]; set low [expr {$x0 + 0.105}]}
-            if {$high > $x1 - 0.105} {set low [expr {$low - ($high - $x1 + 0.105)}]; set high [expr {$x1 - 0.105}]}
-            if {"left" in $reach} {set low $x0}
-            if {"right" in $reach} {set high $x1}
-            lappend pieces [list $index $net $low $high]
+    dict for {key xs} $vias {
+        lassign $key net y
+        if {$y < 0.2 || $y > $pitch - 0.2} {error "the track of $net at $y lies outside the word pitch"}
+        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.145}]
+        if {$high - $low < 0.72} {
+            set middle [expr {($low + $high) / 2.0}]
+            set low [expr {$middle - 0.36}]
+            set high [expr {$middle + 0.36}]
         }
-    }
-    set clashes {}
-    foreach piece $pieces {
-        lassign $piece index net low high
-        foreach other $pieces {
-            lassign $other index2 net2 low2 high2
-            if {$index == $index2 && $net < $net2 && $low < $high2 + 0.21 && $low2 < $high + 0.21} {
-                lappend clashes "$net and $net2 on track $index"
-            }
-        }
-    }
-    if {$clashes ne ""} {
-        foreach piece [lsort -integer -index 0 [lsort -real -index 2 $pieces]] {
-            puts [format "layout: track %2d  %-16s %7.2f %7.2f" {*}$piece]
-        }
-        error "nets overlap on their tracks: [join $clashes {, }]"
-    }
-    set drawn {}
-    foreach piece [lsort -integer -index 0 [lsort -real -index 2 $pieces]] {
-        lassign $piece index net low high
-        puts [format "track: %2d  %-16s %7.2f %7.2f" $index $net $low $high]
-        set y [track_y $index]
-        dict lappend drawn $net [list $y $low $high]
-        rect metal2 $low [expr {$y - 0.1}] $high [expr {$y + 0.1}]
-    }
 
-    # draw the rails, their taps and the wells
-    rect metal1 $x0 -0.15 $x1 0.15
-    rect metal1 $x0 [expr {$height - 0.15}] $x1 [expr {$height + 0.15}]
+        # A piece that ends near an edge keeps half the spacing to the next region's pieces.
+        if {$low < $x0 + 0.105} {set high [expr {$high + $x0 + 0.105 - $low}]; set low [expr {$x0 + 0.105}]}
+        if {$high > $x1 - 0.105} {set low [expr {$low - ($high - $x1 + 0.105)}]; set high [expr {$x1 - 0.105}]}
+        set first [expr {[dict exists $region tracks $net] ? [lindex [dict get $region tracks $net] 0] : ""}]
+        foreach side [expr {[dict exists $region reach $net] && $y == $first ? [dict get $region reach $net] : {}}] {
+            if {$side eq "left"} {set low $x0} else {set high $x1}
+        }
+        lappend pieces [list $y $net $low $high]
+    }
+    set pieces [lsort -real -index 0 [lsort -real -index 2 $pieces]]
+    set clashes {}
+    foreach a $pieces {
+        foreach b $pieces {
+            lassign $a y net low high
+            lassign $b y2 net2 low2 high2
+            if {$net < $net2 && abs($y - $y2) < 0.405 && $low < $high2 + 0.21 && $low2 < $high + 0.21} {lappend clashes "$net and $net2 near $y"}
+        }
+    }
+    foreach piece $pieces {
+        lassign $piece y net low high
+        puts [format "track: %5.2f  %-16s %7.2f %7.2f" $y $net $low $high]
+        rect metal2 $low [expr {$y - 0.1}] $high [expr {$y + 0.1}]
+        if {![dict exists $::places $net]} {dict set ::places $net [list metal2 [expr {($low + $high) / 2.0}] $y]}
+    }
+    if {$clashes ne ""} {error "nets overlap on their tracks: [join $clashes {, }]"}
+}
+
+# fail on Metal1 or poly of two nets that touch or come closer than the spacing
+proc shorts {} {
+    set found {}
+    foreach {layer boxes space} [list metal1 $::metal1 0.18 poly $::polys 0.18] {
+        set boxes [lsort -real -index 1 $boxes]
+        for {set i 0} {$i < [llength $boxes]} {incr i} {
+            lassign [lindex $boxes $i] net ax1 ay1 ax2 ay2
+            for {set j [expr {$i + 1}]} {$j < [llength $boxes]} {incr j} {
+                lassign [lindex $boxes $j] net2 bx1 by1 bx2 by2
+                if {$bx1 >= $ax2 + $space} break
+                if {$net ne $net2 && $by1 < $ay2 + $space - 0.005 && $ay1 < $by2 + $space - 0.005} {
+                    lappend found "$layer of $net and $net2 at ([snap $bx1], [snap $by1])"
+                }
+            }
+        }
+    }
+    if {$found ne ""} {error "two nets come too close: [join [lsort -unique $found] {, }]"}
+}
+
+# rails with their taps, and the well over the PMOS; the well tap leaves out the span of every PMOS
+# chain that comes within 0.3 um of it
+proc rails {x0 x1 well} {
+    global pitch extents
+    m1 vss $x0 -0.15 $x1 0.15
+    m1 vdd $x0 [expr {$pitch - 0.15}] $x1 [expr {$pitch + 0.15}]
     rect psd $x0 -0.15 $x1 0.15
     rect psc [expr {$x0 + 0.1}] -0.08 [expr {$x1 - 0.1}] 0.08
-    foreach row $placed {
-        set runs {}
-        set low ""
-        foreach entry $row {
-            lassign $entry gx y built
-            set extents [dict get $built extents]
-            if {[dict exists $extents pdiff]} {
-                lassign [dict get $extents pdiff] a b
-                if {$low eq ""} {
-                    set low [expr {$entry eq [lindex $row 0] ? $x0 : $gx + $a - $rule(well)}]
-                    unset -nocomplain bottom
-                }
-                set high [expr {$entry eq [lindex $row end] ? $x1 : $gx + $b + $rule(well)}]
-                set depth [expr {$y - [dict get $built depth] - $rule(well)}]
-                set bottom [expr {[info exists bottom] ? min($bottom, $depth) : $depth}]
-            } elseif {$low ne ""} {
-                lappend runs [list $low $high $bottom]
-                set low ""
-            }
-        }
-        if {$low ne ""} {lappend runs [list $low $high $bottom]}
-        foreach run $runs {
-            lassign $run low high bottom
-            rect nwell $low $bottom $high [expr {$height + 0.4}]
-            rect nsd [expr {$low + 0.24}] [expr {$height - 0.15}] [expr {$high - 0.24}] [expr {$height + 0.15}]
-            rect nsc [expr {$low + 0.34}] [expr {$height - 0.08}] [expr {$high - 0.34}] [expr {$height + 0.08}]
-        }
+    set runs [list [list [expr {$x0 + 0.24}] [expr {$x1 - 0.24}]]]
+    foreach extent $extents {
+        lassign $extent r a b model top
+        if {$model ne "sg13_lv_pmos" || $top < $pitch - 0.45 - 1e-6} continue
+        set runs [concat {*}[lmap run $runs {
+            lassign $run low high
+            if {$b + 0.3 <= $low || $a - 0.3 >= $high} {list $run} else {list [list $low [expr {$a - 0.3}]] [list [expr {$b + 0.3}] $high]}
+        }]]
     }
-    return [dict create x1 $x1 tracks $drawn columns $columns pins [array get pin_x]]
+    foreach run $runs {
+        lassign $run low high
+        if {$high - $low < 0.6} continue
+        rect nsd $low [expr {$pitch - 0.15}] $high [expr {$pitch + 0.15}]
+        rect nsc [expr {$low + 0.1}] [expr {$pitch - 0.08}] [expr {$high - 0.1}] [expr {$pitch + 0.08}]
+    }
+    rect nwell $x0 $well $x1 [expr {$pitch + 0.4}]
 }
 
-# label a net of a drawn region on its rail, Metal3 column or first track, shifted by dx
-proc label_net {text net info {dx 0.0}} {
-    global height
-    if {$net in {vdd vss}} {
-        set layer metal1
-        set x [expr {$dx + 0.5}]
-        set y [expr {$net eq "vdd" ? $height : 0.0}]
-    } elseif {[dict exists $info columns $net]} {
-        set layer metal3
-        set x [expr {$dx + [dict get $info columns $net]}]
-        set y [expr {$height / 2.0}]
-    } elseif {[dict exists $info tracks $net]} {
-        set layer metal2
-        lassign [lindex [dict get $info tracks $net] 0] y low high
-        set x [expr {$dx + ($low + $high) / 2.0}]
-    } else {
-        error "$text cannot be labelled: $net is drawn on no rail, column or track"
+# draw one region from its table between x0 and x1 (x1 empty: from the placement), and return
+# its right edge and a place to label each net
+proc region {table devices x0 x1} {
+    global vias metal1 pins extents places
+    set vias {}
+    set metal1 {}
+    set ::polys {}
+    set places {}
+    set devices [fold $devices [dict get $table wmax]]
+    set placed {}
+    foreach row [dict values [dict get $table rows]] {
+        foreach name [concat {*}[dict get $row items]] {
+            if {$name ni {| dummy} && ![string is double $name] && ![string match +* $name]} {lappend placed {*}[resolve $devices [string trimleft $name -]]}
+        }
     }
-    square $layer $x $y 0.1
+    dict for {name dev} $devices {
+        if {$name ni $placed} {error "the layout leaves out $name of the netlist"}
+    }
+    place $table $devices
+    if {$x1 eq ""} {
+        set x1 [expr {[tcl::mathfunc::max {*}[lmap e $extents {lindex $e 2}]] + 0.25}]
+    }
+    connect $table
+    eval [dict get $table wires]
+    tracks $table $x0 $x1
+    rails $x0 $x1 [dict get $table well]
+    shorts
+    foreach box $metal1 {
+        lassign $box net bx1 by1 bx2 by2
+        if {![dict exists $places $net]} {dict set places $net [list metal1 [expr {($bx1 + $bx2) / 2.0}] [expr {($by1 + $by2) / 2.0}]]}
+    }
+    dict set places vss [list metal1 [expr {$x0 + 0.5}] 0.0]
+    dict set places vdd [list metal1 [expr {$x0 + 0.5}] $::pitch]
+    return [list $x1 $places]
+}
+
+# label a net of a region at its place, shifted by dx
+proc label_net {text net places {dx 0.0}} {
+    if {![dict exists $places $net]} {error "$text cannot be labelled: $net has no drawn place"}
+    lassign [dict get $places $net] layer x y
+    square $layer [expr {$x + $dx}] $y 0.1
     label $text c $layer
 }
 
 # ---------------------------------------------------------------- tables
 
-# The cell: storage pair, XOR and access devices, match switch and read stack.
+# The cell: NMOS access and storage row, PMOS storage and XOR row above it, and the read stack and
+# match switch in a row below. ML and SML are kept apart by RWL, which is held low in a search.
 set cell_table {
     rows {
-        {y 5.02 items {{xpu1 xpu2} | {xtp1 xtp2} | xpa1 xpa2}}
-        {y 1.18 items {{xpd1 xpd2} | {xtn1 xtn2} | {xra xrd} xms3}}
+        n2 {y 1.54 land up items {0.315 {xra xrd} 2.4 xms3}}
+        n  {y 2.80 land down items {0.255 {xpa2 xpd2 xpd1 xpa1} 2.925 {xtn2 xtn1}}}
+        p  {y 4.06 land up items {0.765 {xpu2 xpu1} 2.925 {xtp1 xtp2}}}
     }
-    tracks {
-        rwl 0 rbl 2 g 3 sl 4 slb 4 ml 5 vss 6 sml 7 q {9 13} qb {10 14} bl 8 blb 8 wl 12
+    tracks {sml 0.45 rwl 1.08 rbl 1.54 ml 2.17 blb 2.80 bl 2.80 sl {2.80 4.47} wl 3.23 slb {3.64 4.06}}
+    reach {sml {left right} rwl {left right} ml {left right} wl {left right}}
+    columns {blb 0.6 rbl 1.3 bl 2.0 slb 2.925 sl 4.065}
+    pins {xpa2.g {-0.16 3.23 -0.35 0.105} xpa1.g {0.16 3.23 -0.105 0.31} xra.g {0 1.08 -0.105 0.3} xtp2.d {0 4.47 h} xms3.d {0 2.17 h} xms3.s {0 0.45 h} xtn1.d {0 3.64 h}}
+    well 3.60
+    wmax 0.6
+    wires {
+        # cross-coupled pair: drain straps, gate bars and the two crossing lines
+        m1 qb 0.665 2.80 0.825 4.06
+        m1 q 1.845 2.80 2.005 4.06
+        poly 1.015 3.18 1.145 3.40
+        poly 0.985 3.40 1.115 3.81
+        pc q 1.085 3.25
+        m1 q 1.005 3.17 2.005 3.33
+        poly 1.525 3.18 1.655 3.51
+        pc qb 1.585 3.66
+        m1 qb 0.665 3.58 1.665 3.74
+
+        # read gate on the PD2 gate
+        poly 1.015 1.86 1.145 2.42
+
+        # XOR gates, joined to the PMOS gates of the pair above the PMOS row
+        poly 3.145 3.045 3.275 3.81
+        poly 3.715 3.045 3.845 3.81
+        poly 1.555 4.30 1.685 4.41
+        poly 1.555 4.28 3.275 4.41
+        poly 3.145 4.30 3.275 4.41
+        poly 0.985 4.30 1.115 4.72
+        poly 0.985 4.59 3.845 4.72
+        poly 3.715 4.30 3.845 4.72
+
+        # match gate from the XOR output
+        m1 g 3.415 1.92 3.575 4.06
+        m1 g 2.725 1.92 3.575 2.08
+        pc g 2.805 2.0
+        poly 2.59 1.90 2.72 2.15
     }
-    pins {xpa1.s 9 xpa2.s 10 xtp1.g 14 xtp2.g 13}
-    links {xpu1.d xpu2.d}
-    center {}
-    wmax 0.8
-    reach {ml {left right} sml {left right} vss {left right} wl {left right} rwl {left right}}
-    columns {bl xpa1.d blb xpa2.d sl xtn2.d slb xtn1.d rbl xra.d-0.33}
 }
 
-# The sense amplifier, its reset and the hold stage: PMOS above, NMOS below, with the
-# match-line devices last, next to bit 0.
+# The sense amplifier, its reset and the hold stage: PMOS above, NMOS below, the hold stage on the
+# left and the match-line devices on the right, next to bit 0. Node d stays on Metal1 and poly.
 set sense_table {
     rows {
-        {y 6.02 items {
-            xhold/xsi1 xclr xhf1 xhb1 xbf1 | {xsg1 xsg2 xsg3} | xsb1 xmp4 xrkp | xmi1 | {xmpk xmpkl} |
-            {xsp1 xsp2} xmpr {dummy xmp2 xmp3 dummy} xmp1}}
-        {y 1.38 items {
-            xhold/xsi2 xset xhf2 xhb2 xbf2 | {xsg4 xsg5} xsg6 | xsb2 | {xmn3f xmn3} xmi2 |
-            tie:vdd {xmn2l xmn2} {xmndl xmnd} | xmnh {xsp3 xsp4} xrsp xrml xrsm tie:vss -xmn1}}
+        p {y 4.29 land up items {
+            {xhf1 xhb1 xclr} {xsi1} {xbf1} | {xsb1} {xmp4} {xsp1 xsp2} {-xmpr} {dummy xmp2 xmp3 dummy} {xmi1} {xrkp xmpkl xmpk} |
+            {xsg3 xsg2 xsg1} | {xmp1}}}
+        n {y 0.89 land down items {
+            {xhf2 xhb2 xset} +0.57 {xsi2} {xbf2} | +1.86 {xsb2 xsp3 xsp4 xmnh xmnd xmndl} {xmn2 xmn2l xmn3f xmn3}
+            +0.5 {xmi2} | {xsg6 xsg5 xsg4} | {xmn1 xrml xrsm} {xrsp}}}
     }
     tracks {
-        vdd 0 senb {0 15} mlrst 0 sen {1 15} mlrstb 15 mm {1 14} x 12 t 13
-        search 4 ml 5 vss 6 sml 7 d 8 mismatch 9 sp 10 kp 11 searchb 8
-        spb 4 qb 8 held 11
+        sml {0.45 3.43} mm {0.89 4.29} ml {2.17 0.89} xsense/t 3.85
+        xhold/held 1.76 xhold/qb 2.17 xhold/spb 3.43 xsense/searchb 3.43 xsense/search 1.76
+        mismatch 2.59 sp 3.01 kp 3.43 sen {3.43 1.34} senb {3.43 1.34} mlrst 1.34 mlrstb 3.85
     }
-    pins {}
-    links {}
-    center {xmp2 xmp3}
+    reach {ml right sml right}
+    columns {
+        mm xbf2.d sen xmpr.g-0.2 sml {xmp3.g+0.2 0.3 3.6} mlrstb xrkp.g-0.18 senb xsg1.g+0.225 mlrst xrml.g+0.18
+        ml {xmn1.d 0.7 2.4}
+    }
+    pins {
+        xhf1.g {0.2 2.17} xhf2.g {0.2 2.17} xclr#1.g {0.21 3.43} xclr#2.g {-0.21 3.43} xset.g {0.23 2.59}
+        xsi1.g {0.235 3.01} xsi2.g {0.205 3.01}
+        xmp4.g {0 none} xsb2.g {0.16 1.76} xsb2.d {0 3.43 h} xsp3.g {-0.32 2.59}
+        xsp2.g {0 none} xsp4.g {0 none} xmnh.g {-0.16 2.17} xmpr.g {-0.2 3.43} xmnd.g {0.12 1.76}
+        xmp2.g {0.06 2.17} xmp3.g {0.2 3.43} xmp3.d {0 4.29} xmi1.g {0.18 3.43} xrkp.g {-0.18 3.85}
+        xmn2.g {0.21 1.76} xmn3f.g {0 1.34} xmn3.g {-0.21 2.59} xmpk.g {-0.1 2.59}
+        xmndl.g {0 none} xmn2l.g {0 none} xmpkl.g {0 none}
+        xsg3.g {0.185 2.59} xsg6.g {0.155 2.59} xsg2.g {0.185 3.01} xsg5.g {0.095 3.01} xsg1.g {0.16 3.43} xsg4.g {0.18 1.34} xmi2.g {0.18 3.43}
+        xmp1.g {0.21 2.59} xmn1.g {0.21 1.76} xrml.g {0.18 1.34} xrsm.g {0 none} xrsp.g {0.21 1.34}
+        xmp1.d {0 none} xmn1.s {0 none} xrsm.d {0 0.45 h}
+    }
+    well 3.60
     wmax 0.6
-    reach {ml right sml right vss {left right}}
-    columns {mm xbf2.d senb xsg4.g mlrstb xrkp.g sen xmpr.g mlrst xrml.g}
+    wires {
+        # node d on Metal1: the sink drains up to MPR, MPR over to MP2 in the row, and out to the SP gates
+        set d [px xmnd.d]
+        path xsense/d 0.16 $d [py xmnd.d] $d [py xmpr.d] [px xmp2.d] [py xmp2.d]
+        set top [px xsp2.g]
+        set bottom [px xsp4.g]
+        poly [expr {$top - 0.065}] 2.935 [expr {$top + 0.065}] [expr {[py xsp2.g] - 0.245}] xsense/d
+        poly [expr {$top - 0.065}] 2.935 [expr {$bottom + 0.065}] 3.065 xsense/d
+        poly [expr {$bottom - 0.065}] [expr {[py xsp4.g] + 0.245}] [expr {$bottom + 0.065}] 3.065 xsense/d
+        pc xsense/d [expr {$bottom + 0.16}] 1.30
+        poly $bottom 1.235 [expr {$bottom + 0.16}] 1.365 xsense/d
+        path xsense/d 0.16 [expr {$bottom + 0.16}] 1.30 $d 1.30
+
+        # MP4's gate joins the searchb stub of the inverter below
+        set gate [px xmp4.g]
+        poly [expr {$gate - 0.065}] 3.43 [expr {$gate + 0.065}] [expr {[py xmp4.g] - 0.35}] xsense/searchb
+        poly $gate 3.365 [expr {$gate + 0.21}] 3.495 xsense/searchb
+        pc xsense/searchb [expr {$gate + 0.21}] 3.43 h
+        path xsense/searchb 0.26 [expr {$gate + 0.21}] 3.43 [px xsb2.d] 3.43
+
+        # SP down the NOR drains and across to MNH, and KP along the PMOS row to the keeper
+        path sp 0.21 [px xsp2.d] [py xsp2.d] [px xsp3.d] [py xsp3.d]
+        via sp [px xsp3.d] 2.17 v
+        via kp [px xrkp.d] 4.29
+
+        # long-channel gates tied to the rails over the other row's long device
+        foreach {device net rail at} [list xmndl vdd $::pitch [expr {[px xmndl.s] - 1.1}] xmn2l vdd $::pitch [px xmn2l.g] xmpkl vss 0.0 [px xmndl.s]] {
+            lassign [pin $device.g] - y - - model w
+            set edge [expr {$y + ($rail > 0 ? 1 : -1) * ($w / 2.0 + 0.05)}]
+            set mid [expr {$rail > 0 ? 1.34 : 3.43}]
+            poly [expr {$at - 0.15}] $edge [expr {$at + 0.15}] $mid $net
+            pc $net $at $mid
+            path $net 0.21 $at $mid $at $rail
+        }
+
+        # the line reset gates share one pad
+        set gate [px xrsm.g]
+        poly [expr {$gate - 0.065}] [expr {[py xrsm.g] + 0.15}] [expr {$gate + 0.065}] 1.405 mlrst
+        poly [expr {[px xrml.g] + 0.18}] 1.19 [expr {$gate + 0.065}] 1.49 mlrst
+
+        # x from the charge PMOS down to the charge NMOS
+        path xsense/x 0.21 [px xmp1.d] [py xmp1.d] [px xmn1.s] [py xmn1.s]
+    }
 }
 
 # ---------------------------------------------------------------- build
 
 proc build {} {
-    global rule pitch_tracks height out cell_table sense_table
-    set height [expr {2 * $rule(first) + $rule(track) * ($pitch_tracks - 1)}]
-    puts "layout: word pitch [snap $height] um ($pitch_tracks tracks)"
-
+    global pitch out cell_table sense_table
     set library {}
     foreach name {moucam_cell moucam_dmlsa moucam_mlreset moucam_mmbuf moucam_core} {
         set library [dict merge $library [read_spice cells/$name.sp]]
@@ -812,26 +646,24 @@ proc build {} {
     # draw the cell once
     cellname create moucam_cell
     load moucam_cell
-    set cell [draw_region $cell_table [transistors $library moucam_cell] 0.0]
-    set pitch [dict get $cell x1]
+    lassign [region $cell_table [transistors $library moucam_cell] 0.0 4.32] width cell
     foreach net {bl blb wl sl slb ml sml rwl rbl vdd vss q qb} {label_net [string toupper $net] $net $cell}
-    puts "layout: cell [snap $pitch] um wide"
+    puts "layout: cell [snap $width] um by [snap $pitch] um"
 
     # draw the sense amplifier, reset and hold stage, and place bits 0 to 3 to its right
     cellname create moucam_core
     load moucam_core
-    set sense [draw_region $sense_table [transistors $library moucam_core "" {} moucam_cell] 0.0]
-    set left [dict get $sense x1]
+    lassign [region $sense_table [transistors $library moucam_core "" {} moucam_cell] 0.0 ""] left sense
     puts "layout: sense amplifier, reset and hold stage [snap $left] um wide"
     for {set bit 0} {$bit < 4} {incr bit} {
         box 0 0 0 0
-        getcell moucam_cell child 0 0 parent [snap [expr {$left + $bit * $pitch}]]um 0um
+        getcell moucam_cell child 0 0 parent [snap [expr {$left + $bit * $width}]]um 0um
     }
 
     # label the ports and the nodes that the benches set or probe
     foreach port [dict get $library moucam_core ports] {
         if {[regexp {^(bl|blb|sl|slb|rbl)([0-3])$} $port -> net bit]} {
-            label_net [string toupper $port] $net $cell [expr {$left + $bit * $pitch}]
+            label_net [string toupper $port] $net $cell [expr {$left + $bit * $width}]
         } elseif {$port in {wl rwl}} {
             label_net [string toupper $port] $port $cell $left
         } else {
@@ -840,10 +672,9 @@ proc build {} {
     }
     foreach net {kp sp mismatch xsense/search xhold/held xhold/qb} {label_net [string map {/ _} $net] $net $sense}
     for {set bit 0} {$bit < 4} {incr bit} {
-        foreach net {q qb} {label_net xb${bit}_$net $net $cell [expr {$left + $bit * $pitch}]}
+        foreach net {q qb} {label_net xb${bit}_$net $net $cell [expr {$left + $bit * $width}]}
     }
-    set width [expr {$left + 4 * $pitch}]
-    puts "layout: core [snap $width] um by [snap $height] um"
+    puts "layout: core [snap [expr {$left + 4 * $width}]] um by [snap $pitch] um"
 
     # check the drawing with Magic's rules, then write it
     drc on
@@ -855,16 +686,17 @@ proc build {} {
         set places {}
         foreach one $boxes {
             lassign $one x1 y1 x2 y2
-            set key [format "(%.1f, %.1f)" [expr {round(($x1 + $x2) * 2) / 4.0}] [expr {round(($y1 + $y2) * 2) / 4.0}]]
+            set key [format "(%.2f, %.2f)" [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
             if {$key ni $places} {lappend places $key}
         }
-        puts "drc: $why at [join $places {, }]"
+        puts "drc: $why at [join [lrange $places 0 7] {, }]"
     }
     file mkdir $out
     gds write $out/moucam_core.gds
     set here [pwd]
     cd $out
-    writeall force
+    save moucam_cell
+    save moucam_core
     cd $here
     if {$errors ne ""} {error "Magic finds rule errors"}
     puts "layout: wrote $out/moucam_core.gds and $out/moucam_core.mag"
