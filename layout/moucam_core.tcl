@@ -131,16 +131,23 @@ proc path {net width args} {
     }
 }
 
-# a poly gate of a PMOS joined to one of an NMOS below it, jogging half way when they are not aligned
-proc bar {net top bottom} {
+# a poly gate of a PMOS joined to one of an NMOS below it, jogging half way when they are not aligned,
+# with a pad at each {y dx left right} of pads
+proc bar {net top bottom {pads {}} {middle ""}} {
     lassign [pin $top] xt yt - - - wt
     lassign [pin $bottom] xb yb - - - wb
     set from [expr {$yt - $wt / 2.0 - 0.17}]
     set to [expr {$yb + $wb / 2.0 + 0.17}]
-    set middle [expr {($from + $to) / 2.0}]
+    if {$middle eq ""} {set middle [expr {($from + $to) / 2.0}]}
     poly [expr {$xt - 0.065}] [expr {$middle - 0.065}] [expr {$xt + 0.065}] $from $net
     poly [expr {min($xt, $xb) - 0.065}] [expr {$middle - 0.065}] [expr {max($xt, $xb) + 0.065}] [expr {$middle + 0.065}] $net
     poly [expr {$xb - 0.065}] $to [expr {$xb + 0.065}] [expr {$middle + 0.065}] $net
+    foreach spec $pads {
+        lassign $spec y dx left right
+        set x [expr {$y > $middle ? $xt : $xb}]
+        if {$dx ne "" && $dx != 0} {poly $x [expr {$y - 0.065}] [expr {$x + $dx}] [expr {$y + 0.065}] $net}
+        pad $net [expr {$x + ($dx eq "" ? 0 : $dx)}] $y $left $right
+    }
 }
 
 # via from Metal1 to the net's Metal2 at y, with a landing long in x (h) or y (v)
@@ -335,17 +342,18 @@ proc connect {region} {
             set half [expr {max(0.065, min($l, 0.3) / 2.0)}]
             poly [expr {$x - $half}] $edge [expr {$x + $half}] $t $net
             # A jog that would leave a notch beside the pad is drawn as tall as the pad.
-            set tall [expr {abs($dx) > $half + 0.15 && abs($dx) < $half + 0.33 ? 0.15 : 0.065}]
+            set tall [expr {abs($dx) > $half + 0.15 ? 0.15 : 0.065}]
             if {$dx != 0} {poly $x [expr {$t - $tall}] [expr {$x + $dx}] [expr {$t + $tall}] $net}
             pad $net [expr {$x + $dx}] $t $left $right $y
-        } elseif {$t eq "none"} {
             continue
-        } elseif {$t eq "" || abs($t - $y) < 1e-6} {
+        }
+        if {$t eq "none"} continue
+        set dir [expr {[dict exists $region pins $pin] ? [lindex [dict get $region pins $pin] 2] : ""}]
+        if {$t eq "" || abs($t - $y) < 1e-6} {
             m1 $net [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + $sign * 0.3}]
-            if {$t ne ""} {via $net $x $t}
+            if {$t ne ""} {via $net $x $t [expr {$dir eq "" ? "h" : $dir}]}
         } else {
             m1 $net [expr {$x - 0.105}] $y [expr {$x + 0.105}] $t
-            set dir [expr {[dict exists $region pins $pin] ? [lindex [dict get $region pins $pin] 2] : ""}]
             via $net $x $t [expr {$dir eq "" ? "v" : $dir}]
         }
     }
@@ -356,22 +364,31 @@ proc tracks {region x0 x1} {
     global pitch vias
     set columns {}
     foreach {net spec} [dict get $region columns] {
-        lassign [concat $spec 0 $pitch] at low high
+        lassign $spec at low high
         if {![string is double $at]} {
             regexp {^([^+]+?)([+-][0-9.]+)?$} $at -> pin shift
             set at [expr {[px $pin] + ($shift eq "" ? 0 : $shift)}]
         }
+
+        # A full column takes a via at every track of its net, a jumper only at its two ends.
+        set ends [list $low $high]
+        if {$low eq ""} {
+            set low 0
+            set high $pitch
+            set ends [dict get $region tracks $net]
+        }
+        set bottom [expr {$low == 0 ? 0 : $low - 0.15}]
+        set top [expr {$low == 0 ? $pitch : $high + 0.15}]
         foreach other $columns {
             lassign $other x2 low2 high2
-            if {abs($x2 - $at) < 0.41 && $low < $high2 + 0.21 && $low2 < $high + 0.21} {
+            if {abs($x2 - $at) < 0.41 && $bottom < $high2 + 0.21 && $low2 < $top + 0.21} {
                 error "the Metal3 of $net comes [snap [expr {abs($x2 - $at)}]] um from another"
             }
         }
-        lappend columns [list $at $low $high]
-        rect metal3 [expr {$at - 0.1}] $low [expr {$at + 0.1}] $high
+        lappend columns [list $at $bottom $top]
+        rect metal3 [expr {$at - 0.1}] $bottom [expr {$at + 0.1}] $top
         if {$low == 0} {dict set ::places $net [list metal3 $at [expr {$pitch / 2.0}]]}
-        foreach y [dict get $region tracks $net] {
-            if {$y < $low || $y > $high} continue
+        foreach y $ends {
             square via2 $at $y 0.1
             dict lappend vias "$net $y" $at
         }
@@ -558,63 +575,72 @@ set cell_table {
 set sense_table {
     rows {
         p {y 4.29 land up items {
-            {xhf1 xhb1 xclr} {xsi1} {xbf1} | {xsb1} {xmp4} {xsp1 xsp2} {-xmpr} {dummy xmp2 xmp3 dummy} {xmi1} {xrkp xmpkl xmpk} |
-            {xsg3 xsg2 xsg1} | {xmp1}}}
+            {xhf1 xhb1 xclr} {xsi1} {xbf1} | {-xsg1 xsg2 xsg3} | {xsb1} 10.27 {xmi1} 13.45 {-xmp4} 14.47 {xsp2 xsp1 xmpr}
+            {dummy xmp2 xmp3 dummy} {-xrkp xmpkl xmpk xmp1}}}
         n {y 0.89 land down items {
-            {xhf2 xhb2 xset} +0.57 {xsi2} {xbf2} | +1.86 {xsb2 xsp3 xsp4 xmnh xmnd xmndl} {xmn2 xmn2l xmn3f xmn3}
-            +0.5 {xmi2} | {xsg6 xsg5 xsg4} | {xmn1 xrml xrsm} {xrsp}}}
+            {xhf2 xhb2 xset} +0.57 {xsi2} {xbf2} | {-xsg4 xsg5 xsg6} | {xsb2} {xmi2 xmn2l xmn2 xmn3 xmn3f xsp3 xsp4 xmnh xmnd xmndl}
+            26.31 {-xmn1 xrml xrsp} {xrsm}}}
     }
     tracks {
-        sml {0.45 3.43} mm {0.89 4.29} ml {2.17 0.89} xsense/t 3.85
-        xhold/held 1.76 xhold/qb 2.17 xhold/spb 3.43 xsense/searchb 3.43 xsense/search 1.76
-        mismatch 2.59 sp 3.01 kp 3.43 sen {3.43 1.34} senb {3.43 1.34} mlrst 1.34 mlrstb 3.85
+        sml {0.45 2.59} mm {0.89 4.29} ml {2.17 0.89} xhold/held 1.76 xhold/qb 2.17 xhold/spb 3.43
+        xsense/searchb 2.59 xsense/t 4.29 kp {2.17 3.43}
+        mismatch {2.59 3.01} sp {3.01 3.85 0.89 2.17} sen {1.76 3.43} senb 1.76 mlrst 1.34 mlrstb 2.59 xsense/search {1.34 1.76}
     }
     reach {ml right sml right}
     columns {
-        mm xbf2.d sen xmpr.g-0.2 sml {xmp3.g+0.2 0.3 3.6} mlrstb xrkp.g-0.18 senb xsg1.g+0.225 mlrst xrml.g+0.18
-        ml {xmn1.d 0.7 2.4}
+        mm xbf2#2.d senb xsg1.g-0.3 sen xmpr.g-0.2 mlrstb xrkp.g+0.2 mlrst xrml.g+0.18 sml {xmp3.g+0.2 0.45 2.59}
+        sp {3.9 3.01 3.85} mismatch {4.85 2.59 3.01} sp {7.5 2.17 3.85} sp {14.1 0.89 3.85} kp {16.4 2.17 3.43} ml {xmn1.d 0.89 2.17} xsense/search {26.0 1.34 1.76}
     }
     pins {
         xhf1.g {0.2 2.17} xhf2.g {0.2 2.17} xclr#1.g {0.21 3.43} xclr#2.g {-0.21 3.43} xset.g {0.23 2.59}
         xsi1.g {0.235 3.01} xsi2.g {0.205 3.01}
-        xmp4.g {0 none} xsb2.g {0.16 1.76} xsb2.d {0 3.43 h} xsp3.g {-0.32 2.59}
-        xsp2.g {0 none} xsp4.g {0 none} xmnh.g {-0.16 2.17} xmpr.g {-0.2 3.43} xmnd.g {0.12 1.76}
-        xmp2.g {0.06 2.17} xmp3.g {0.2 3.43} xmp3.d {0 4.29} xmi1.g {0.18 3.43} xrkp.g {-0.18 3.85}
-        xmn2.g {0.21 1.76} xmn3f.g {0 1.34} xmn3.g {-0.21 2.59} xmpk.g {-0.1 2.59}
+        xsg1.g {0 none} xsg2.g {0 none} xsg3.g {0 none} xsg4.g {0 none} xsg5.g {0 none} xsg6.g {0 none}
+        xsb1.g {0 none} xsb2.g {0 none} xsb1.d {0 none} xsb2.d {0 none} xmp4.g {-0.2 2.59}
+        xmi1.g {0 none} xmi2.g {0 none} xmi1.d {0 none} xmi2.d {0 none} xsg3.d {0 none} xsg6.d {0 none}
+        xmn3f.g {0 1.76} xmn3.g {-0.15 3.01} xmn2.g {-0.12 1.34 -0.175 0.1} xmn3.d {0 2.17} xsp3.g {0 3.01} xsp1.g {-0.1 3.01}
+        xsp2.g {0 none} xsp4.g {0 none} xmnh.g {0 none} xmpr.g {-0.1 3.43} xmnd.g {0.12 1.34 -0.12 0.175}
+        xsp2.d {0 3.85} xsp3.d {0 0.89 v} xsp4.d {0 0.89 v}
+        xmp2.g {0.06 2.17} xmp3.g {0.2 2.59} xmp3.d {0 3.43} xrkp.d {0 3.43} xrkp.g {0 2.59}
         xmndl.g {0 none} xmn2l.g {0 none} xmpkl.g {0 none}
-        xsg3.g {0.185 2.59} xsg6.g {0.155 2.59} xsg2.g {0.185 3.01} xsg5.g {0.095 3.01} xsg1.g {0.16 3.43} xsg4.g {0.18 1.34} xmi2.g {0.18 3.43}
-        xmp1.g {0.21 2.59} xmn1.g {0.21 1.76} xrml.g {0.18 1.34} xrsm.g {0 none} xrsp.g {0.21 1.34}
-        xmp1.d {0 none} xmn1.s {0 none} xrsm.d {0 0.45 h}
+        xmpk.g {0.12 3.01} xmp1.g {-0.42 3.01} xmn1.g {0.21 1.76} xrml.g {0 none} xrsm.g {0 1.34} xrsp.g {0 none}
+        xmp1.d {0 none} xmn1.s {0 none} xrsm.d {0 0.45 h} xrsp.d {0 3.85} xmn1.d {0 0.89 h} xrml.d {0 0.89 h}
     }
     well 3.60
     wmax 0.6
     wires {
-        # node d on Metal1: the sink drains up to MPR, MPR over to MP2 in the row, and out to the SP gates
-        set d [px xmnd.d]
-        path xsense/d 0.16 $d [py xmnd.d] $d [py xmpr.d] [px xmp2.d] [py xmp2.d]
-        set top [px xsp2.g]
-        set bottom [px xsp4.g]
-        poly [expr {$top - 0.065}] 2.935 [expr {$top + 0.065}] [expr {[py xsp2.g] - 0.245}] xsense/d
-        poly [expr {$top - 0.065}] 2.935 [expr {$bottom + 0.065}] 3.065 xsense/d
-        poly [expr {$bottom - 0.065}] [expr {[py xsp4.g] + 0.245}] [expr {$bottom + 0.065}] 3.065 xsense/d
-        pc xsense/d [expr {$bottom + 0.16}] 1.30
-        poly $bottom 1.235 [expr {$bottom + 0.16}] 1.365 xsense/d
-        path xsense/d 0.16 [expr {$bottom + 0.16}] 1.30 $d 1.30
+        # search NOR and inverter gates as bars, each with one pad
+        bar senb xsg1.g xsg4.g {{1.76 -0.2}}
+        bar sp xsg2.g xsg5.g {{2.17 0}} 2.75
+        bar mismatch xsg3.g xsg6.g {{3.01 0 -0.145 0.145}}
+        bar xsense/search xsb1.g xsb2.g {{1.34 0.2}}
+        path xsense/search 0.21 [px xsg3.d] [py xsg3.d] [px xsg3.d] 3.7 [px xsg6.d] 3.7 [px xsg6.d] [py xsg6.d]
+        via xsense/search [px xsg6.d] 1.34 v
+        path xsense/searchb 0.21 [px xsb1.d] [py xsb1.d] [px xsb2.d] [py xsb2.d]
+        via xsense/searchb [px xsb2.d] 2.59 v
 
-        # MP4's gate joins the searchb stub of the inverter below
-        set gate [px xmp4.g]
-        poly [expr {$gate - 0.065}] 3.43 [expr {$gate + 0.065}] [expr {[py xmp4.g] - 0.35}] xsense/searchb
-        poly $gate 3.365 [expr {$gate + 0.21}] 3.495 xsense/searchb
-        pc xsense/searchb [expr {$gate + 0.21}] 3.43 h
-        path xsense/searchb 0.26 [expr {$gate + 0.21}] 3.43 [px xsb2.d] 3.43
+        # latch inverter: KP on a bar, MISMATCH on the drain strap
+        bar kp xmi1.g xmi2.g {{2.17 0.2}}
+        path mismatch 0.21 [px xmi1.d] [py xmi1.d] [px xmi2.d] [py xmi2.d]
+        via mismatch [px xmi2.d] 3.01 v
 
-        # SP down the NOR drains and across to MNH, and KP along the PMOS row to the keeper
-        path sp 0.21 [px xsp2.d] [py xsp2.d] [px xsp3.d] [py xsp3.d]
-        via sp [px xsp3.d] 2.17 v
-        via kp [px xrkp.d] 4.29
+        # node d: the SP2 and SP4 gates form the riser, with short Metal1 out to MPR and MP2 above and the sinks below
+        bar xsense/d xsp2.g xsp4.g
+        set x [expr {[px xsp2.g] + 0.11}]
+        foreach y {3.85 1.30} to {xmpr.d xmnd.d} {
+            pc xsense/d $x $y
+            path xsense/d 0.16 [px $to] [py $to] [px $to] $y $x $y
+        }
+        path xsense/d 0.16 [px xmpr.d] [py xmpr.d] [px xmp2.d] [py xmp2.d]
 
-        # long-channel gates tied to the rails over the other row's long device
-        foreach {device net rail at} [list xmndl vdd $::pitch [expr {[px xmndl.s] - 1.1}] xmn2l vdd $::pitch [px xmn2l.g] xmpkl vss 0.0 [px xmndl.s]] {
+        # MNH's gate reaches SP at the NOR drains
+        path sp 0.16 [px xsp3.d] [py xsp3.d] [px xsp3.d] 1.80
+        set gate [px xmnh.g]
+        poly [expr {$gate - 0.065}] [expr {[py xmnh.g] + 0.245}] [expr {$gate + 0.065}] 1.80 sp
+        pc sp $gate 1.80
+        path sp 0.16 $gate 1.80 [px xsp3.d] 1.80
+
+        # long-channel gates tied to the rails
+        foreach {device net rail at} [list xmndl vdd $::pitch [expr {[px xmndl.g] + 0.6}] xmn2l vdd $::pitch [expr {[px xmn2l.g] - 0.3}] xmpkl vss 0.0 [px xmndl.s]] {
             lassign [pin $device.g] - y - - model w
             set edge [expr {$y + ($rail > 0 ? 1 : -1) * ($w / 2.0 + 0.05)}]
             set mid [expr {$rail > 0 ? 1.34 : 3.43}]
@@ -624,9 +650,11 @@ set sense_table {
         }
 
         # the line reset gates share one pad
-        set gate [px xrsm.g]
-        poly [expr {$gate - 0.065}] [expr {[py xrsm.g] + 0.15}] [expr {$gate + 0.065}] 1.405 mlrst
-        poly [expr {[px xrml.g] + 0.18}] 1.19 [expr {$gate + 0.065}] 1.49 mlrst
+        set low [expr {[px xrml.g] - 0.065}]
+        poly $low [expr {[py xrml.g] + 0.15}] [expr {$low + 0.13}] 1.34 mlrst
+        poly $low 1.275 [px xrsm.g] 1.405 mlrst
+        set gate [px xrsp.g]
+        poly [expr {$gate - 0.065}] [expr {[py xrsp.g] + 0.2}] [expr {$gate + 0.065}] 1.34 mlrst
 
         # x from the charge PMOS down to the charge NMOS
         path xsense/x 0.21 [px xmp1.d] [py xmp1.d] [px xmn1.s] [py xmn1.s]
