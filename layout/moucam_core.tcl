@@ -122,7 +122,7 @@ proc pad {net x y {left ""} {right ""} {row ""}} {
     if {$net ne ""} {via $net $x $y $dir}
 }
 
-# Metal1 from x1 y1 to x2 y2, along y first
+# Metal1 through the points in turn
 proc path {net width args} {
     set half [expr {$width / 2.0}]
     foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
@@ -212,11 +212,6 @@ proc place {region devices} {
         dict for {r row} $rows {
             set y [dict get $row y]
             foreach item [lindex [dict get $segments $r] $k] {
-                if {[string match +* $item]} {
-                    set base [expr {[dict get $x $r] ne "" ? [dict get $x $r] : [dict get $last $r] eq "" ? 0.3 : [dict get $last $r] + 0.51}]
-                    dict set x $r [expr {$base + [string range $item 1 end]}]
-                    continue
-                }
                 if {[string is double $item]} {dict set x $r $item; continue}
                 set prefer [expr {[string index [lindex $item 0] 0] eq "-"}]
                 set names [concat {*}[lmap name $item {expr {$name eq "dummy" ? "dummy" : [resolve $devices [string trimleft $name -]]}}]]
@@ -442,7 +437,9 @@ proc shorts {} {
             for {set j [expr {$i + 1}]} {$j < [llength $boxes]} {incr j} {
                 lassign [lindex $boxes $j] net2 bx1 by1 bx2 by2
                 if {$bx1 >= $ax2 + $space} break
-                if {$net ne $net2 && $by1 < $ay2 + $space - 0.005 && $ay1 < $by2 + $space - 0.005} {
+                set dx [expr {max(0, $bx1 - $ax2, $ax1 - $bx2)}]
+                set dy [expr {max(0, $by1 - $ay2, $ay1 - $by2)}]
+                if {$net ne $net2 && hypot($dx, $dy) < $space - 0.005} {
                     lappend found "$layer of $net and $net2 at ([snap $bx1], [snap $by1])"
                 }
             }
@@ -489,7 +486,7 @@ proc region {table devices x0 x1} {
     set placed {}
     foreach row [dict values [dict get $table rows]] {
         foreach name [concat {*}[dict get $row items]] {
-            if {$name ni {| dummy} && ![string is double $name] && ![string match +* $name]} {lappend placed {*}[resolve $devices [string trimleft $name -]]}
+            if {$name ni {| dummy} && ![string is double $name]} {lappend placed {*}[resolve $devices [string trimleft $name -]]}
         }
     }
     dict for {name dev} $devices {
@@ -578,7 +575,7 @@ set sense_table {
             {xhf1 xhb1 xclr} {xsi1} {xbf1} | {-xsg1 xsg2 xsg3} | {xsb1} 10.27 {xmi1} 13.45 {-xmp4} 14.47 {xsp2 xsp1 xmpr}
             {dummy xmp2 xmp3 dummy} {-xrkp xmpkl xmpk xmp1}}}
         n {y 0.89 land down items {
-            {xhf2 xhb2 xset} +0.57 {xsi2} {xbf2} | {-xsg4 xsg5 xsg6} | {xsb2} {xmi2 xmn2l xmn2 xmn3 xmn3f xsp3 xsp4 xmnh xmnd xmndl}
+            {xhf2 xhb2 xset} 3.4 {xsi2} {xbf2} | {-xsg4 xsg5 xsg6} | {xsb2} {xmi2 xmn2l xmn2 xmn3 xmn3f xsp3 xsp4 xmnh xmnd xmndl}
             26.31 {-xmn1 xrml xrsp} {xrsm}}}
     }
     tracks {
