@@ -337,8 +337,8 @@ proc connect {region} {
             set half [expr {max(0.065, min($l, 0.3) / 2.0)}]
             poly [expr {$x - $half}] $edge [expr {$x + $half}] $t $net
             # A jog that would leave a notch beside the pad is drawn as tall as the pad.
-            set tall [expr {abs($dx) > $half + 0.15 ? 0.15 : 0.065}]
-            if {$dx != 0} {poly $x [expr {$t - $tall}] [expr {$x + $dx}] [expr {$t + $tall}] $net}
+            set tall [expr {abs($dx) > $half + 0.15 && abs($dx) < $half + 0.6 ? 0.15 : 0.065}]
+            if {$dx != 0} {poly [expr {$x - ($dx > 0 ? $half : -$half)}] [expr {$t - $tall}] [expr {$x + $dx}] [expr {$t + $tall}] $net}
             pad $net [expr {$x + $dx}] $t $left $right $y
             continue
         }
@@ -576,17 +576,17 @@ set sense_table {
             {dummy xmp2 xmp3 dummy} {-xrkp xmpkl xmpk xmp1}}}
         n {y 0.89 land down items {
             {xhf2 xhb2 xset} 3.4 {xsi2} {xbf2} | {-xsg4 xsg5 xsg6} | {xsb2} {xmi2 xmn2l xmn2 xmn3 xmn3f xsp3 xsp4 xmnh xmnd xmndl}
-            26.31 {-xmn1 xrml xrsp} {xrsm}}}
+            26.31 {-xmn1} {xrml xrsm} {xrsp}}}
     }
     tracks {
-        sml {0.45 2.59} mm {0.89 4.29} ml {2.17 0.89} xhold/held 1.76 xhold/qb 2.17 xhold/spb 3.43
+        sml {0.45 2.59} mm {0.89 4.29} ml 2.17 xhold/held 1.76 xhold/qb 2.17 xhold/spb 3.43
         xsense/searchb 2.59 xsense/t 4.29 kp {2.17 3.43}
         mismatch {2.59 3.01} sp {3.01 3.85 0.89 2.17} sen {1.76 3.43} senb 1.76 mlrst 1.34 mlrstb 2.59 xsense/search {1.34 1.76}
     }
     reach {ml right sml right}
     columns {
-        mm xbf2#2.d senb xsg1.g-0.3 sen xmpr.g-0.2 mlrstb xrkp.g+0.2 mlrst xrml.g+0.18 sml {xmp3.g+0.2 0.45 2.59}
-        sp {3.9 3.01 3.85} mismatch {4.85 2.59 3.01} sp {7.5 2.17 3.85} sp {14.1 0.89 3.85} kp {16.4 2.17 3.43} ml {xmn1.d 0.89 2.17} xsense/search {26.0 1.34 1.76}
+        mm xbf2#2.d senb xsg1.g-0.3 sen xmpr.g-0.2 mlrstb xrkp.g+0.15 mlrst xrml.g+0.18 sml {xmp3.g+0.2 0.45 2.59}
+        sp {3.9 3.01 3.85} mismatch {4.85 2.59 3.01} sp {7.5 2.17 3.85} sp {14.1 0.89 3.85} kp {16.4 2.17 3.43} xsense/search {26.0 1.34 1.76}
     }
     pins {
         xhf1.g {0.2 2.17} xhf2.g {0.2 2.17} xclr#1.g {0.21 3.43} xclr#2.g {-0.21 3.43} xset.g {0.23 2.59}
@@ -597,10 +597,10 @@ set sense_table {
         xmn3f.g {0 1.76} xmn3.g {-0.15 3.01} xmn2.g {-0.12 1.34 -0.175 0.1} xmn3.d {0 2.17} xsp3.g {0 3.01} xsp1.g {-0.1 3.01}
         xsp2.g {0 none} xsp4.g {0 none} xmnh.g {0 none} xmpr.g {-0.1 3.43} xmnd.g {0.12 1.34 -0.12 0.175}
         xsp2.d {0 3.85} xsp3.d {0 0.89 v} xsp4.d {0 0.89 v}
-        xmp2.g {0.06 2.17} xmp3.g {0.2 2.59} xmp3.d {0 3.43} xrkp.d {0 3.43} xrkp.g {0 2.59}
+        xmp2.g {1.215 2.17} xmp3.g {0.2 2.59} xmp3.d {0 3.43} xrkp.d {0 3.43} xrkp.g {0.15 2.59}
         xmndl.g {0 none} xmn2l.g {0 none} xmpkl.g {0 none}
-        xmpk.g {0.12 3.01} xmp1.g {-0.42 3.01} xmn1.g {0.21 1.76} xrml.g {0 none} xrsm.g {0 1.34} xrsp.g {0 none}
-        xmp1.d {0 none} xmn1.s {0 none} xrsm.d {0 0.45 h} xrsp.d {0 3.85} xmn1.d {0 0.89 h} xrml.d {0 0.89 h}
+        xmpk.g {0.12 3.01} xmp1.g {-0.42 3.01} xmn1.g {0.21 1.76} xrml.g {0.2 1.34} xrsm.g {0 none} xrsp.g {0.25 1.34}
+        xmp1.d {0 none} xmn1.s {0 none} xrsm.d {0 0.45 h} xrsp.d {0 3.85} xmn1.d {0 none} xrml.d {0 2.17}
     }
     well 3.60
     wmax 0.6
@@ -646,12 +646,11 @@ set sense_table {
             path $net 0.21 $at $mid $at $rail
         }
 
-        # the line reset gates share one pad
-        set low [expr {[px xrml.g] - 0.065}]
-        poly $low [expr {[py xrml.g] + 0.15}] [expr {$low + 0.13}] 1.34 mlrst
-        poly $low 1.275 [px xrsm.g] 1.405 mlrst
-        set gate [px xrsp.g]
-        poly [expr {$gate - 0.065}] [expr {[py xrsp.g] + 0.2}] [expr {$gate + 0.065}] 1.34 mlrst
+        # MN1 reaches ML through RML's contact, and RSM's gate joins RML's pad
+        path ml 0.16 [px xmn1.d] [py xmn1.d] [px xrml.d] [py xrml.d]
+        set gate [px xrsm.g]
+        poly [expr {$gate - 0.065}] [expr {[py xrsm.g] + 0.15}] [expr {$gate + 0.065}] 1.34 mlrst
+        poly [expr {[px xrml.g] + 0.2}] 1.19 [expr {$gate + 0.065}] 1.49 mlrst
 
         # x from the charge PMOS down to the charge NMOS
         path xsense/x 0.21 [px xmp1.d] [py xmp1.d] [px xmn1.s] [py xmn1.s]

@@ -10,6 +10,7 @@ from collections import defaultdict
 D_SIZED_FF = 1.2
 BITS = 4
 COLUMNS = ("SL", "SLB", "BL", "BLB", "RBL")
+SENSE = ("kp", "sp", "mismatch", "xsense_search", "SEN")
 
 
 class NetlistError(Exception):
@@ -67,8 +68,6 @@ def report(core, cell):
         values = [total(core, f"{column}{bit}") for bit in range(BITS)]
         figures[f"{column.lower()}_ff_per_bit"] = sum(values) / BITS * 1e15
         figures[f"{column.lower()}_ff_spread"] = (max(values) - min(values)) * 1e15
-    # The cell's shield track is tied to VSS only in the core, so the cell alone sees it as a net of its
-    # own. Its share is wire to ground all the same.
     figures["ml_ff_per_bit"] = total(cell, "ML") * 1e15
     figures["sml_ff_per_bit"] = total(cell, "SML") * 1e15
     figures["ml_sml_ff_per_bit"] = cell.get(("ML", "SML"), 0.0) * 1e15
@@ -77,6 +76,9 @@ def report(core, cell):
     figures["ml_sml_ff_core"] = core.get(("ML", "SML"), 0.0) * 1e15
     figures["d_ff"] = total(core, "xsense_d") * 1e15
     figures["d_kp_ff"] = core.get(tuple(sorted(("xsense_d", "kp"))), 0.0) * 1e15
+    for net in SENSE:
+        if any(net in pair for pair in core):
+            figures[f"{net.lower()}_ff"] = total(core, net) * 1e15
     return figures
 
 
@@ -95,7 +97,7 @@ def main(argv=None):
     for column in COLUMNS:
         key = column.lower()
         print(f"  {column:4s} {figures[key + '_ff_per_bit']:6.2f} fF  (spread {figures[key + '_ff_spread']:.2f} fF)")
-    print("core wires: per bit from the cell alone, its VSS shield counted as ground")
+    print("core wires: per bit from the cell alone, every neighbour counted")
     print(f"  ML   {figures['ml_ff_per_bit']:6.2f} fF")
     print(f"  SML  {figures['sml_ff_per_bit']:6.2f} fF")
     print(f"  ML to SML {figures['ml_sml_ff_per_bit']:6.3f} fF")
@@ -103,6 +105,9 @@ def main(argv=None):
     print(f"  ML   {figures['ml_ff_core']:6.2f} fF, SML {figures['sml_ff_core']:6.2f} fF, ML to SML {figures['ml_sml_ff_core']:.3f} fF")
     print(f"core wires: node d {figures['d_ff']:.2f} fF of wire ({figures['d_kp_ff']:.2f} fF of it to KP), "
           f"against {D_SIZED_FF:.1f} fF in all that the match path was sized for")
+    found = [net for net in SENSE if f"{net.lower()}_ff" in figures]
+    if found:
+        print("core wires: sense amplifier nets " + ", ".join(f"{net} {figures[net.lower() + '_ff']:.2f} fF" for net in found))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0
