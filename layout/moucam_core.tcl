@@ -359,21 +359,25 @@ proc tracks {region x0 x1} {
     global pitch vias
     set columns {}
     foreach {net spec} [dict get $region columns] {
-        lassign $spec at low high
+        set at [lindex $spec 0]
+        set ends [lrange $spec 1 end]
         if {![string is double $at]} {
             regexp {^([^+]+?)([+-][0-9.]+)?$} $at -> pin shift
             set at [expr {[px $pin] + ($shift eq "" ? 0 : $shift)}]
         }
 
-        # A full column takes a via at every track of its net, a jumper only at its two ends.
-        set ends [list $low $high]
-        if {$low eq ""} {
-            set low 0
-            set high $pitch
-            set ends [dict get $region tracks $net]
+        # A column runs the full height (given no tracks, or 0 among them) and takes a via at every track
+        # of its net or at those it names. A jumper runs only between the tracks it names.
+        if {$ends eq "" || 0 in $ends} {
+            set bottom 0
+            set top $pitch
+            set ends [lsearch -all -inline -not $ends 0]
+            if {$ends eq ""} {set ends [dict get $region tracks $net]}
+            dict set ::places $net [list metal3 $at [expr {$pitch / 2.0}]]
+        } else {
+            set bottom [expr {[tcl::mathfunc::min {*}$ends] - 0.15}]
+            set top [expr {[tcl::mathfunc::max {*}$ends] + 0.15}]
         }
-        set bottom [expr {$low == 0 ? 0 : $low - 0.15}]
-        set top [expr {$low == 0 ? $pitch : $high + 0.15}]
         foreach other $columns {
             lassign $other x2 low2 high2
             if {abs($x2 - $at) < 0.41 && $bottom < $high2 + 0.21 && $low2 < $top + 0.21} {
@@ -382,7 +386,6 @@ proc tracks {region x0 x1} {
         }
         lappend columns [list $at $bottom $top]
         rect metal3 [expr {$at - 0.1}] $bottom [expr {$at + 0.1}] $top
-        if {$low == 0} {dict set ::places $net [list metal3 $at [expr {$pitch / 2.0}]]}
         foreach y $ends {
             square via2 $at $y 0.1
             dict lappend vias "$net $y" $at
@@ -572,48 +575,46 @@ set cell_table {
 set sense_table {
     rows {
         p {y 4.29 land up items {
-            {xhf1 xhb1 xclr} {xsi1} {xbf1} | {-xsg1 xsg2 xsg3} | {xsb1} 10.27 {xmi1} 13.45 {-xmp4} 14.47 {xsp2 xsp1 xmpr}
-            {dummy xmp2 xmp3 dummy} {-xrkp xmpkl xmpk xmp1}}}
+            {xhf1 xhb1 xclr} {xsi1} {xbf1} | {-xsg1 xsg2 xsg3} | {xmi1 xmpk xmpkl xrkp} 17.69 {dummy xmp3 xmp2 dummy} {xmpr xsp1 xsp2}
+            {-xmp4} {-xsb1} 24.02 {xmp1}}}
         n {y 0.89 land down items {
-            {xhf2 xhb2 xset} 3.4 {xsi2} {xbf2} | {-xsg4 xsg5 xsg6} | {xsb2} {xmi2 xmn2l xmn2 xmn3 xmn3f xsp3 xsp4 xmnh xmnd xmndl}
-            26.31 {-xmn1} {xrml xrsm} {xrsp}}}
+            {xhf2 xhb2 xset} 3.4 {xsi2} {xbf2} | {-xsg4 xsg5 xsg6} | {xmi2} {xmn3f xmn3} {-xmn2l xmn2} {-xmndl xmnd xmnh xsp4 xsp3}
+            22.94 {-xsb2} 24.02 {-xmn1} {xrml xrsm} {xrsp}}}
     }
     tracks {
         sml {0.45 2.59} mm {0.89 4.29} ml 2.17 xhold/held 1.76 xhold/qb 2.17 xhold/spb 3.43
-        xsense/searchb 2.59 xsense/t 4.29 kp {2.17 3.43}
-        mismatch {2.59 3.01} sp {3.01 3.85 0.89 2.17} sen {1.76 3.43} senb 1.76 mlrst 1.34 mlrstb 2.59 xsense/search {1.34 1.76}
+        xsense/search {1.34 1.76} xsense/searchb 2.59 xsense/t 4.29 kp {2.17 4.29}
+        mismatch {2.59 3.01} sp {3.01 3.85 0.89 2.17} sen {0.45 1.76 3.43} senb 1.76 mlrst 1.34 mlrstb 2.59
     }
     reach {ml right sml right}
     columns {
-        mm xbf2#2.d senb xsg1.g-0.3 sen xmpr.g-0.2 mlrstb xrkp.g+0.15 mlrst xrml.g+0.18 sml {xmp3.g+0.2 0.45 2.59}
-        sp {3.9 3.01 3.85} mismatch {4.85 2.59 3.01} sp {7.5 2.17 3.85} sp {14.1 0.89 3.85} kp {16.4 2.17 3.43} xsense/search {26.0 1.34 1.76}
+        mm xbf2#2.d senb xsg1.g-0.3 sen {17.7 0 0.45 3.43} sen {10.45 0.45 1.76} mlrstb xrkp.g-0.15 mlrst xrml.g+0.18
+        sml {xmp3.g+0.2 0.45 2.59} sp {3.9 3.01 3.85} mismatch {4.85 2.59 3.01} sp {7.5 2.17 3.85} sp {21.4 0.89 3.85}
+        xsense/search {22.95 1.34 1.76} kp {16.35 2.17 4.29}
     }
     pins {
         xhf1.g {0.2 2.17} xhf2.g {0.2 2.17} xclr#1.g {0.21 3.43} xclr#2.g {-0.21 3.43} xset.g {0.23 2.59}
         xsi1.g {0.235 3.01} xsi2.g {0.205 3.01}
-        xsg1.g {0 none} xsg2.g {0 none} xsg3.g {0 none} xsg4.g {0 none} xsg5.g {0 none} xsg6.g {0 none}
-        xsb1.g {0 none} xsb2.g {0 none} xsb1.d {0 none} xsb2.d {0 none} xmp4.g {-0.2 2.59}
-        xmi1.g {0 none} xmi2.g {0 none} xmi1.d {0 none} xmi2.d {0 none} xsg3.d {0 none} xsg6.d {0 none}
-        xmn3f.g {0 1.76} xmn3.g {-0.15 3.01} xmn2.g {-0.12 1.34 -0.175 0.1} xmn3.d {0 2.17} xsp3.g {0 3.01} xsp1.g {-0.1 3.01}
-        xsp2.g {0 none} xsp4.g {0 none} xmnh.g {0 none} xmpr.g {-0.1 3.43} xmnd.g {0.12 1.34 -0.12 0.175}
-        xsp2.d {0 3.85} xsp3.d {0 0.89 v} xsp4.d {0 0.89 v}
-        xmp2.g {1.215 2.17} xmp3.g {0.2 2.59} xmp3.d {0 3.43} xrkp.d {0 3.43} xrkp.g {0.15 2.59}
+        xsg1.g {0 none} xsg2.g {0 none} xsg3.g {0 none} xsg4.g {0 none} xsg5.g {0 none} xsg6.g {0 none} xsg3.d {0 none} xsg6.d {0 none}
+        xmi1.g {0 none} xmi2.g {0 none} xmi1.d {0 none} xmi2.d {0 none} xmpk.g {0 3.01}
+        xmn3f.g {0 1.76} xmn3.g {0 3.01} xmn3.d {0 2.17} xmn2.g {-0.12 1.34 -0.175 0.1} xmn2.d {0 2.17}
         xmndl.g {0 none} xmn2l.g {0 none} xmpkl.g {0 none}
-        xmpk.g {0.12 3.01} xmp1.g {-0.42 3.01} xmn1.g {0.21 1.76} xrml.g {0.2 1.34} xrsm.g {0 none} xrsp.g {0.25 1.34}
-        xmp1.d {0 none} xmn1.s {0 none} xrsm.d {0 0.45 h} xrsp.d {0 3.85} xmn1.d {0 none} xrml.d {0 2.17}
+        xrkp.d {0 4.29} xrkp.g {-0.15 2.59} xmp3.d {0 4.29} xmp3.g {-0.2 2.59} xmp2.g {0.7 2.17}
+        xmpr.g {-0.2 3.43} xsp1.g {0 3.01} xsp3.g {0 3.01} xsp2.g {0 none} xsp4.g {0 none} xmnh.g {0 none}
+        xmnd.g {-0.15 1.34} xsp2.d {0 3.85} xsp3.d {0 0.89 v} xsp4.d {0 0.89 v}
+        xmp4.g {0 2.59} xsb1.g {0 none} xsb2.g {0 none} xsb1.d {0 none} xsb2.d {0 none}
+        xmp1.g {0.2 3.01} xmp1.d {0 none} xmn1.s {0 none} xmn1.g {0.21 1.76} xmn1.d {0 none} xrml.d {0 2.17}
+        xrml.g {0.2 1.34} xrsm.g {0 none} xrsp.g {0.25 1.34} xrsm.d {0 0.45 h} xrsp.d {0 3.85}
     }
     well 3.60
     wmax 0.6
     wires {
-        # search NOR and inverter gates as bars, each with one pad
+        # search NOR gates as bars, each with one pad, and the NOR output down to the search track
         bar senb xsg1.g xsg4.g {{1.76 -0.2}}
         bar sp xsg2.g xsg5.g {{2.17 0}} 2.75
         bar mismatch xsg3.g xsg6.g {{3.01 0 -0.145 0.145}}
-        bar xsense/search xsb1.g xsb2.g {{1.34 0.2}}
         path xsense/search 0.21 [px xsg3.d] [py xsg3.d] [px xsg3.d] 3.7 [px xsg6.d] 3.7 [px xsg6.d] [py xsg6.d]
         via xsense/search [px xsg6.d] 1.34 v
-        path xsense/searchb 0.21 [px xsb1.d] [py xsb1.d] [px xsb2.d] [py xsb2.d]
-        via xsense/searchb [px xsb2.d] 2.59 v
 
         # latch inverter: KP on a bar, MISMATCH on the drain strap
         bar kp xmi1.g xmi2.g {{2.17 0.2}}
@@ -622,7 +623,7 @@ set sense_table {
 
         # node d: the SP2 and SP4 gates form the riser, with short Metal1 out to MPR and MP2 above and the sinks below
         bar xsense/d xsp2.g xsp4.g
-        set x [expr {[px xsp2.g] + 0.11}]
+        set x [expr {[px xsp2.g] - 0.11}]
         foreach y {3.85 1.30} to {xmpr.d xmnd.d} {
             pc xsense/d $x $y
             path xsense/d 0.16 [px $to] [py $to] [px $to] $y $x $y
@@ -636,8 +637,13 @@ set sense_table {
         pc sp $gate 1.80
         path sp 0.16 $gate 1.80 [px xsp3.d] 1.80
 
-        # long-channel gates tied to the rails
-        foreach {device net rail at} [list xmndl vdd $::pitch [expr {[px xmndl.g] + 0.6}] xmn2l vdd $::pitch [expr {[px xmn2l.g] - 0.3}] xmpkl vss 0.0 [px xmndl.s]] {
+        # search inverter: a bar on its gates, the output strap, and MP4's gate
+        bar xsense/search xsb1.g xsb2.g {{1.76 -0.175}}
+        path xsense/searchb 0.21 [px xsb1.d] [py xsb1.d] [px xsb1.d] 3.2 [px xsb2.d] 3.2 [px xsb2.d] [py xsb2.d]
+        via xsense/searchb [px xsb2.d] 2.59 v
+
+        # long-channel gates tied to the rails over the other row's long device
+        foreach {device net rail at} [list xmndl vdd $::pitch [expr {[px xmndl.g] - 1.6}] xmn2l vdd $::pitch [px xmn2l.g] xmpkl vss 0.0 [px xmndl.s]] {
             lassign [pin $device.g] - y - - model w
             set edge [expr {$y + ($rail > 0 ? 1 : -1) * ($w / 2.0 + 0.05)}]
             set mid [expr {$rail > 0 ? 1.34 : 3.43}]
