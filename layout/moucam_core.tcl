@@ -570,8 +570,9 @@ set cell_table {
     }
 }
 
-# The sense amplifier, its reset and the hold stage: PMOS above, NMOS below, the hold stage on the
-# left and the match-line devices on the right, next to bit 0. Node d stays on Metal1 and poly.
+# The sense amplifier, its reset and the hold stage: PMOS above, NMOS below. From the left come the hold
+# stage, the search NOR, the latch with the keeper's long device over the KP and d sinks, the pair, the d
+# devices with the SP NOR, and the charge and reset devices next to bit 0. Node d stays on Metal1 and poly.
 set sense_table {
     rows {
         p {y 4.29 land up items {
