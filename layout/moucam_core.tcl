@@ -523,8 +523,8 @@ proc label_net {text net places {dx 0.0}} {
 
 # ---------------------------------------------------------------- tables
 
-# The cell: NMOS access and storage row, PMOS storage and XOR row above it, and the read stack and
-# match switch in a row below. ML and SML are kept apart by RWL, which is held low in a search.
+# The cell has an NMOS access and storage row, the PMOS storage and XOR row above it, and the read stack
+# and match switch in a row below. RWL keeps ML and SML apart, since it is held low in a search.
 set cell_table {
     rows {
         n2 {y 1.54 land up items {0.315 {xra xrd} 2.4 xms3}}
@@ -538,7 +538,7 @@ set cell_table {
     well 3.60
     wmax 0.6
     wires {
-        # cross-coupled pair: drain straps, gate bars and the two crossing lines
+        # drain straps, gate bars and crossing lines of the storage pair
         m1 qb 0.665 2.80 0.825 4.06
         m1 q 1.845 2.80 2.005 4.06
         poly 1.015 3.18 1.145 3.40
@@ -570,7 +570,7 @@ set cell_table {
     }
 }
 
-# The sense amplifier, its reset and the hold stage: PMOS above, NMOS below. From the left come the hold
+# The sense amplifier, its reset and the hold stage have PMOS above NMOS. From the left come the hold
 # stage, the search NOR, the latch with the keeper's long device over the KP and d sinks, the pair, the d
 # devices with the SP NOR, and the charge and reset devices next to bit 0. Node d stays on Metal1 and poly.
 set sense_table {
@@ -617,12 +617,12 @@ set sense_table {
         path xsense/search 0.21 [px xsg3.d] [py xsg3.d] [px xsg3.d] 3.7 [px xsg6.d] 3.7 [px xsg6.d] [py xsg6.d]
         via xsense/search [px xsg6.d] 1.34 v
 
-        # latch inverter: KP on a bar, MISMATCH on the drain strap
+        # latch inverter with KP on a bar and MISMATCH on the drain strap
         bar kp xmi1.g xmi2.g {{2.17 0.2}}
         path mismatch 0.21 [px xmi1.d] [py xmi1.d] [px xmi2.d] [py xmi2.d]
         via mismatch [px xmi2.d] 3.01 v
 
-        # node d: the SP2 and SP4 gates form the riser, with short Metal1 out to MPR and MP2 above and the sinks below
+        # node d, with the SP2 and SP4 gates as its riser and short Metal1 out to MPR, MP2 and the sinks
         bar xsense/d xsp2.g xsp4.g
         set x [expr {[px xsp2.g] - 0.11}]
         foreach y {3.85 1.30} to {xmpr.d xmnd.d} {
@@ -638,7 +638,7 @@ set sense_table {
         pc sp $gate 1.80
         path sp 0.16 $gate 1.80 [px xsp3.d] 1.80
 
-        # search inverter: a bar on its gates, the output strap, and MP4's gate
+        # search inverter gates on a bar, and its output strap
         bar xsense/search xsb1.g xsb2.g {{1.76 -0.175}}
         path xsense/searchb 0.21 [px xsb1.d] [py xsb1.d] [px xsb1.d] 3.2 [px xsb2.d] 3.2 [px xsb2.d] [py xsb2.d]
         via xsense/searchb [px xsb2.d] 2.59 v
