@@ -50,11 +50,11 @@ XCTRL mlrst search_en sen senb mlrstb vdrv 0 moucam_ctrl
 
 * load the control lines with their wires, and the lines across the array also with the
 * gates of the other 15 words at 1.6 fF per um of gate width
-* MLRST 0.7 um, MLRSTB 0.3 um, SEN 0.45 um and SENB 0.75 um a word, each on 12.8 fF of wire.
+* MLRST 0.45 um, MLRSTB 0.15 um, SEN 0.45 um and SENB 0.75 um a word, each on 12.8 fF of wire.
 * SEARCH_EN only reaches the control block.
 CEN search_en 0 4f
-CRST mlrst 0 30f
-CRSTB mlrstb 0 20f
+CRST mlrst 0 24f
+CRSTB mlrstb 0 16f
 CSEN sen 0 24f
 CSENB senb 0 31f
 CWL wl 0 16f

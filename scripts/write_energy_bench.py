@@ -111,7 +111,7 @@ def template(rows_a, rows_b, index_a, index_b):
 def word_rows(w):
     base = [("xmacro", "moucam_macro"), (f"xw{w}", "moucam_word"), ("xcore", "moucam_core")]
     sense = devices(base + [("xsense", "moucam_dmlsa")],
-                    lambda d: "pair" if d == "xmp4" else "ml_sml" if d == "xmn1" else "dmlsa")
+                    lambda d: "pair" if d.startswith("xmp4") else "ml_sml" if d == "xmn1" else "dmlsa")
     reset = devices(base + [("xreset", "moucam_mlreset")], lambda d: "reset")
     hold = devices(base + [("xhold", "moucam_mmbuf")], lambda d: "hold")
     return sense + reset + hold
