@@ -1,64 +1,111 @@
 # DMLSA sizing and the core bench
 
-The DMLSA decides a search on two trip levels. The mismatch side trips when SML has risen far enough to cut MP3 below the KP sink, and the match side trips when ML has cut MP2 below the d sink. Both are ratios of a PMOS current to an NMOS sink, so the sf_cold and fs_cold corners bracket them, and ss_cold and sf_cold have the lowest ML ceiling. This note gives the sizes that came out of the three sizing conditions, the core bench that checks them, and the one condition that is still not met.
+The DMLSA decides a search on two trip levels. The mismatch side trips when SML has risen far enough to cut MP3 below the KP sink, and the match side trips when ML has cut MP2 below the d sink. Both are ratios of a PMOS current to an NMOS sink, so the sf and fs corners bracket them, and ss and sf at 1.0 V have the lowest ML ceiling. This note gives the sizes, the three sizing conditions with the benches that measure them, the match path's budget, the energy recount, and the attempts that led here.
 
-## Sizes
+Unless a row says otherwise, figures come from the schematic on nominal models, run on 2026-12-23 with `signoff sim` on the netlist committed with this note. Runs marked "lab" are copies of the named deck run by hand from `build/run/dmlsa_lab`, as the tool notes describe, with the same models and the same per-sample seeds that signoff uses.
 
-The topology is unchanged. Two kinds of device were split in two, and the hold stage was rebuilt.
+## Circuit
+
+Three changes were made to the first sized cut, and the rest of the DMLSA is as before.
+
+- The KP keeper is gone. Its 0.15/6 um PMOS had its channel on KP, which slowed every mismatch decision and had to be recharged by the reset in every mismatching word. After a match KP now floats near VDD, and off-state leakage moves it by well under 1 mV/ns at ff_hot.
+- Each half of the pair has its own tail switch, XMP4 for MP2 and XMP4K for MP3. With one shared tail node and no keeper, KP drained through MP3 and MP2 into the held d node after every match (see the note on the KP droop after a match).
+- The match side carries about four times the first cut's current. MP2 is 0.6 um wide and the d sink is a 0.15/0.13 um switch with a 0.15/1.2 um long device, where the first cut had 0.3 um and 0.15/5 um. Node d therefore falls about four times faster once ML has passed the trip, and MP2's doubled width keeps the trip level where the far-bit race needs it.
+
+The split tail is a change to the published technique, whose pair shares one tail device (MP4). The datasheet must list it with its reason, the residual current after a match.
 
 | Device | Size (um) | Why |
 |---|---|---|
-| MP1, MN1 | 0.6/0.13 | ML reaches the trip levels within the budget; 1.2 um makes ML outrun SML through one match switch and loses the far-bit race |
-| MP4 (tail) | 0.6/0.13 | a switch, not a current source; a starved tail steers current to the lower of ML and SML and decides a far-bit mismatch as a match |
-| MP2, MP3 | 0.3/0.13 | MP3 carries 1.47 times the KP sink at fs_cold |
-| KP sink | 0.15/0.13 switch on SEARCH, then 0.15/1 on VDD | condition 1; longer costs a quarter or more of the race margin |
-| d sink | 0.15/0.13 switch on SEARCH, then 0.15/5 on VDD | slows the match side for condition 2 |
-| KP keeper | 0.15/0.13 switch on MISMATCH, then 0.15/6 on VSS at the KP end | sets the residual current after a match |
-| MISMATCH inverter | 0.3 PMOS, 0.15 NMOS | trips at 0.45 V at fs_cold, 0.33 V below KP at rest |
-| MN3 and its foot | 0.3/0.13 each, in series, foot gated by SEN | as strong as one minimum device; the latch opens while SEN is low, so the reset never fights it |
+| MP1, MN1 | 0.6/0.13 | ML reaches the trip levels within the budget; a 0.9 um MN1 makes ML outrun SML through one match switch and halves the far-bit race margin |
+| XMP4, XMP4K (tails) | 0.6/0.13 each | switches, not current sources; a 0.3 um KP-side tail leaves MP3 only 1.16 times the KP sink at fs_cold |
+| MP2 | 0.6/0.13 | twice the first cut, so that the d sink can carry four times the current at the same trip level |
+| MP3 | 0.3/0.13 | 1.55 times the KP sink with SML at 0 V at fs_cold; a 0.45/0.26 um device, for less offset, raised V_K and lost the race in 5 of 9 samples at ss_cold |
+| KP sink | 0.15/0.13 switch on SEARCH, then 0.15/1 on VDD | condition 1; 0.15/0.7 beats MP3 at fs_cold and calls every match a mismatch |
+| d sink | 0.15/0.13 switch on SEARCH, then 0.15/1.2 on VDD | sets V_D with MP2 |
+| MISMATCH inverter | 0.6 PMOS, 0.15 NMOS | MISMATCH rises 0.05 ns sooner in the far-bit race than with a 0.3 um PMOS |
+| MN3 and its foot | 0.3/0.13 each, foot gated by SEN | as in the first cut |
 
-Each sink used to be one long device gated by SEARCH. Splitting off a minimum switch keeps about 10 fF of long-channel gate off the SEARCH node, which cut the search time at ss_cold by about 0.35 ns.
-
-After a match, the keeper current has a path through MP3, the shared tail node and MP2 into d, which XMNH holds low. The keeper current is therefore the word's residual current. The first-cut keeper (0.15/1 um) gave 1.54 uA at ff_hot. The long device now limits it, and it sits at the KP end so that it empties into KP, not the supply, when the switch opens on a mismatch.
-
-The hold stage sets its storage node qb with one NMOS on MISMATCH and clears it with one PMOS driven from an inverted SP, against a weak feedback inverter. MM is a single 1.6/0.8 um inverter from qb. The first-cut SR latch of two NOR gates needed 0.61 ns from SP to MM at ss_cold with the encoder load, and the new stage needs 0.47 ns (0.37 ns from MISMATCH). The nodes held and qb keep their names and polarity (held low and qb high for MM low).
+The reset devices on MLRST were cut to minimum width (ML, SML and SP clears, 0.15 um each), and the search control's MLRSTB inverter, the MLRSTB and SEARCH_EN pull-ups of the SENB gate and the SEN pull-up stack were halved. None of those edges starts a search. The core, margin and d-load benches load MLRST with 24 fF and MLRSTB with 16 fF, as 15 more words' gates and 12.8 fF of wire.
 
 ## The three conditions
 
-Figures below are from the schematic on nominal models, run on 2026-12-22.
+### Condition 1: no mismatch with both lines at 0 V
 
-Condition 1 was checked by a DC analysis of the tail, pair, sinks, keeper and MISMATCH inverter alone, with ML and SML at 0 V. The ratio is MP3's current into KP, with KP held at the inverter's trip point, over the KP sink current. KP at rest is the free DC level of KP, which must stay above the trip point.
+This is a DC analysis of the KP-side tail, MP3, the KP sink and the MISMATCH inverter (lab, `dc_c1.py`). KP is held at the inverter's trip point with ML and SML at 0 V, and the ratio is MP3's current over the sink's.
 
-| Corner | MP3 / KP sink | KP at rest (V) | Inverter trip (V) |
+| Corner | fs_cold | fs, 85 C | ss_cold | tt | sf_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| MP3 / KP sink | 1.55 | 2.09 | 1.97 | 2.48 | 2.65 | 3.28 |
+| Inverter trip (V) | 0.48 | 0.48 | 0.52 | 0.62 | 0.55 | 0.68 |
+
+### Condition 2: the far-bit race
+
+The margin is taken as before. A copy of the DMLSA in which MISMATCH no longer reaches the SP gate, the SEARCH gate or MP1 gives the time at which SP would have crossed half VDD in the far-bit mismatch. The margin is that time less the time at which MISMATCH crosses half VDD in the real netlist (core bench, lab, `race.sh`).
+
+| Corner | MISMATCH (ns after SEARCH_EN) | SP in the copy (ns) | Margin (ns) |
 |---|---|---|---|
-| fs_cold | 1.47 | 0.78 | 0.45 |
-| ss_cold | 1.88 | 0.86 | 0.50 |
-| tt | 2.45 | 1.04 | 0.58 |
-| sf_cold | 2.58 | 0.89 | 0.53 |
-| ff_hot | 3.42 | 1.17 | 0.62 |
+| tt | 0.80 | 1.06 | 0.27 |
+| ss_cold | 1.30 | 1.65 | 0.35 |
+| ff_hot | 0.76 | 1.08 | 0.33 |
+| sf_cold | 1.43 | 2.06 | 0.63 |
+| fs_cold | 0.86 | 1.07 | 0.20 |
 
-The first cut had 0.98 at fs_cold, so it failed condition 1 even on DC. A ratio near 2 at fs_cold was tried (a 1.5 um KP sink or a 0.45 um MP3), but it raises the mismatch trip level so far that the far-bit mismatch nearly loses the race (SP peaks at 0.25 to 0.30 V at ss_cold), so 1.47 is kept.
+Over the first ten mismatch samples at ss, 1.0 V (lab), the margin ran from 0.15 to 0.60 ns at -20 C and from 0.19 to 0.81 ns at 85 C. In the full 50-sample runs of the core bench, SP peaked at no more than 173 mV (-20 C) and 170 mV (85 C) in the far-bit mismatch, against the 500 mV at which a wrong decision is counted.
 
-Condition 2 was checked on a copy of each core bench deck in which MISMATCH no longer reaches the SP gate, the SEARCH gate or MP1. In the far-bit mismatch of that copy, SP crosses half VDD at the time it would have reached the MM stage had the mismatch side not acted. The margin is that time less the time MISMATCH crosses half VDD in the unmodified deck.
+### Condition 3: V_D against the ML ceiling
 
-| Corner | MISMATCH (ns after SEARCH_EN) | SP in the copy (ns) | Margin (ns) | SP peak in the bench (mV) |
+The testbench `benches/dmlsa_margin.sp` searches a stored match twice. The first search gives V_D, ML when SP crosses half VDD. In the second a bench NMOS holds SP low, so the self-disable never acts, and ML 3.0 ns after SEARCH_EN is taken as the ceiling. The figure `gap_mv` is the ceiling less V_D, so a sample that decides late, on the slow final approach of ML, shows a small gap. Both searches run in the same sample. V_D and the ceiling share MN1 and the line they are read on, so the gap spreads less than either level does (a sigma of 5 to 8 mV, against about 8 mV for V_D and 11 mV for the ceiling). The project rows `dmlsa_gap_*` hold the mean above 0 mV, and goals hold the mean at 4 sigma or more.
+
+| Point (schematic, 50 samples, run folder build/run/dmlsa_a3_margin) | Mean gap (mV) | Sigma (mV) | Mean / sigma |
+|---|---|---|---|
+| ss, 1.0 V, -20 C | 46.8 | 4.6 | 10.2 |
+| ss, 1.0 V, 85 C | 40.7 | 5.1 | 8.0 |
+| sf, 1.0 V, -20 C | 39.0 | 6.8 | 5.7 |
+| sf, 1.0 V, 85 C | 24.6 | 7.9 | 3.1 |
+
+The first cut gave a gap of 29 mV at ss_cold and 31 mV at sf, 1.0 V, 85 C on nominal models in the same testbench (lab). Condition 3 is met at three of the four points and missed at sf, 1.0 V, 85 C, which is at 3.1 sigma. The reason is given under "What is not met".
+
+## Match path
+
+The match path at the two slowest points, measured on the core bench's first judged match (lab, final netlist). Each stage ends at the crossing named. The budget column shares out the 3.0 ns limit less 0.4 ns, which is kept for the extracted wires of the drawn core.
+
+| Stage | Budget (ns) | ss_cold (ns) | sf, 1.0 V, 85 C (ns) |
+|---|---|---|---|
+| SEARCH_EN to SEARCH at half VDD: SENB line and the SEARCH gate | 0.4 | 0.38 | 0.26 |
+| ML charge until d falls through 70% of VDD | 1.0 | 0.43 | 0.94 |
+| d from 70% to half VDD | 0.35 | 0.12 | 0.34 |
+| SP to half VDD, through the SP gate | 0.4 | 0.39 | 0.34 |
+| SP to MM at the encoder input, through the hold stage | 0.45 | 0.42 | 0.32 |
+| Total, against the 3.0 ns limit | 2.6 | 1.74 | 2.21 |
+
+The far-bit mismatch at the same points takes 1.63 ns (ss_cold) and 2.14 ns (sf, 85 C), of which the KP fall and the MISMATCH inverter take 0.92 and 1.61 ns.
+
+The testbench `benches/dmlsa_dload.sp` runs the same match twice, with no load and with 1 fF added on d, and prints the change of the match time as `d_load_ns_per_ff`. It checks that d starts high and ends low in both runs, so a load that missed d would fail it.
+
+| Point (schematic, run folder build/run/dmlsa_a3_dload) | Match time (ns) | With 1 fF on d (ns) | Change (ns/fF) | First cut (ns/fF, lab) |
 |---|---|---|---|---|
-| tt | 0.98 | 1.75 | 0.77 | 43 |
-| ss_cold | 1.57 | 2.31 | 0.74 | 30 |
-| ff_hot | 0.95 | 2.20 | 1.25 | 61 |
-| sf_cold | 1.73 | 3.17 | 1.45 | 36 |
-| fs_cold | 1.04 | 1.53 | 0.49 | 28 |
+| ss_cold | 1.76 | 1.90 | 0.137 | 0.29 |
+| ss, 1.0 V, 85 C | 1.96 | 2.13 | 0.174 | |
+| sf, 1.0 V, -20 C | 1.77 | 1.91 | 0.141 | |
+| sf, 1.0 V, 85 C | 2.21 | 2.40 | 0.181 | 0.44 |
 
-Condition 3 is not met. The ceiling was taken on a copy of the deck with the self-disable removed, as ML 3 ns after SEARCH_EN in the full match.
+The project row `dmlsa_d_load` asks for 0.1 ns/fF and is missed at all four points. With the 1 fF of wire that the drawn d will carry, the worst match moves from 2.21 to about 2.40 ns, inside the 3.0 ns limit.
 
-| Corner | V_D (mV) | ML at 3 ns (mV) | Difference (mV) | ML slope at V_D, of its peak |
-|---|---|---|---|---|
-| ss_cold | 412 | 449 | 36 | 4% |
-| sf_cold | 454 | 478 | 23 | 2% |
+## Energy
 
-The match decision therefore waits on the slow final approach of ML. The mismatch side is the cause. At 1.0 V and -20 C the PMOS threshold is near 0.48 V, so MP3 works in moderate inversion, where its current falls only about 30% over 130 mV of SML. KP must also fall from about 0.85 V to below 0.4 V before the MISMATCH inverter's PMOS conducts at all. The mismatch decision thus lands at SML near 0.30 V at ss_cold, against a DC trip level of 0.16 V, and the match side has to trip above that to keep the race. A 3 um d sink lowers V_D by only 10 mV and halves the race margin, and a 2 um one lowers it by about 30 mV and loses the race at ss_cold. A current-limited tail, a wider MISMATCH inverter and stronger sinks with a wider pair were tried and did not help. A wider match switch in the cell (MS3) would let SML follow ML more closely and is the next thing to try.
+Energy testbench, tt, schematic, with the input pins counted at the macro (run folder build/run/dmlsa_a3_energy). The first cut was rerun in the same testbench from a copy of the netlist at ff3e95e (build/run/dmlsa_basecopy/build/run/base_energy).
 
-The trials named in the last two paragraphs were run on a reduced analysis deck (the same word and DMLSA, with its data set by .ic), not on the core bench.
+| Part | First cut (fJ) | Now (fJ) | Budget (fJ) |
+|---|---|---|---|
+| ML and SML | 505.2 | 474.3 | 440 |
+| DMLSA internal nodes | 349.3 | 281.3 | 240 |
+| Pair and sink | 171.2 | 228.0 | 140 |
+| MLRST and SEARCH_EN lines, reset devices and control | 340.0 | 289.0 | 190 |
+| MM hold stages and MM lines | 19.7 | 19.7 | 60 |
+| Sense-amplifier parts together | 1385.4 | 1292.3 | 1070 |
+| Whole macro | 2042.3 (7.98 fJ/bit) | 1949.3 (7.61 fJ/bit) | 1612 (6.3 fJ/bit) |
+
+The keeper's removal saved its own 49 fJ and about 12 fJ of KP recharge. The pair and sink part grew by 57 fJ, because the d sink now carries about four times its first-cut current from SEARCH to the decision in every word. A copy with twice that again (MP2 1.2 um, d sink 0.3/1.2 um) gave 0.084 and 0.115 ns/fF on d at ss_cold and at sf, 1.0 V, 85 C, but 316 fJ in the pair and sink part and 2131 fJ for the macro (energy testbench before the input-pin count, build/run/dmlsa_a2_energy), so it was not kept. The control lines still cost most of the reset part. MLRST, MLRSTB, SEN and SENB each carry 12.8 fF of wire, and SEN and SENB toggle in every search.
 
 ## Core bench
 
@@ -85,34 +132,50 @@ Cycle 0 writes A5C3 and cycle 1 writes 5A3C, so every write flips its cell, and 
 | sp_at_search_en_mv | worst SP at the SEARCH_EN crossing |
 | write_errors | cells of bits 4 to 15 that did not hold the complement after cycle 0 and the word after cycle 1 |
 
-A failed measurement leaves a failing value, and a transient that stops early prints failing values for every figure. Both were tried on the tt deck (MM renamed, and the transient cut at 40 ns).
+A failed measurement leaves a failing value, and a transient that stops early prints failing values for every figure.
 
 ## Results
 
-Core bench, schematic, nominal models, 2026-12-22, on the final DMLSA with the SEN-gated latch foot (see the note on the KP reset crowbar). No search was decided wrong, no write failed, and SP was at 0 mV at every SEARCH_EN crossing. The CPU time is ngspice's analysis time of one run with other runs sharing the machine.
+Core bench, schematic, nominal models, run folder build/run/dmlsa_a3_core. No search was decided wrong, no write failed, no extra edge was counted, and SP was below 0.2 mV at every SEARCH_EN crossing.
 
-| Corner | Search time (ns) | vk (mV) | vd (mV) | Residual (uA) | Extra edges | SP peak (mV) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.31 | 502 | 649 | 0.32 | 0 | 38 | 41 |
-| ss_cold | 2.14 | 302 | 412 | 0.15 | 0 | 28 | 38 |
-| ff_hot | 1.38 | 687 | 854 | 0.49 | 0 | 65 | 42 |
-| sf_cold | 2.29 | 351 | 454 | 0.29 | 0 | 35 | 37 |
-| fs_cold | 1.47 | 325 | 461 | 0.15 | 0 | 27 | 36 |
+| Corner | Temp (C) | Search time (ns) | V_K (mV) | V_D (mV) | Residual (uA) | SP peak (mV) |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V | -20 | 0.91 | 434 | 580 | 0.03 | 35 |
+| tt, 1.2 V | 85 | 1.11 | 509 | 652 | 0.06 | 39 |
+| ss, 1.0 V | -20 | 1.74 | 278 | 393 | 0.03 | 25 |
+| ss, 1.0 V | 85 | 1.94 | 339 | 456 | 0.04 | 27 |
+| ff, 1.32 V | -20 | 0.66 | 558 | 715 | 0.05 | 51 |
+| ff, 1.32 V | 85 | 0.86 | 643 | 794 | 0.11 | 56 |
+| sf, 1.0 V | -20 | 1.76 | 330 | 432 | 0.03 | 29 |
+| sf, 1.0 V | 85 | 2.21 | 400 | 506 | 0.07 | 32 |
+| fs, 1.0 V | -20 | 1.21 | 290 | 434 | 0.03 | 47 |
+| fs, 1.0 V | 85 | 1.32 | 358 | 499 | 0.05 | 40 |
 
-The search time meets the specification's 3.0 ns limit at every corner but misses the 2.2 ns stretch at sf_cold. The residual current is at most 0.49 uA a word, against the 2 uA limit. Before the latch foot was added, the same bench gave search times 0.01 to 0.03 ns shorter and the same decisions.
+The search time meets the specification's 3.0 ns at all ten points and misses the 2.2 ns stretch by 8 ps at sf, 1.0 V, 85 C. The residual current is at most 0.11 uA a word.
 
-Five mismatch samples were run at ss, 1.0 V, at each temperature end (core, schematic, 2026-12-22, before the latch foot). All ten made no wrong decision. At -20 C the search time was 1.99 to 2.21 ns, SP peaked at 28 to 75 mV, and the race margin, taken as above, was 0.40 to 0.95 ns. At 85 C the search time was 2.30 to 2.64 ns, SP peaked at 33 to 36 mV, and the margin was 0.73 to 1.47 ns. The full 50-sample run is in the note on late match decisions in the hot mismatch samples.
+The mismatch row was run in full (core bench, ss, 1.0 V, 50 samples at each end, run folders build/run/dmlsa_a3_mc_cold and build/run/dmlsa_a3_mc_hot). Neither run made a wrong decision. The search time ran from 1.60 to 1.92 ns at -20 C and from 1.77 to 2.19 ns at 85 C, and V_D from 373 to 409 mV and from 438 to 472 mV.
+
+The startup testbench (run folder build/run/dmlsa_a3_startup) counted no error at any of the five corners. In the reset that overlaps SEARCH_EN, SEARCH now peaks at 57 to 94 mV, against 27 to 56 mV with the first cut, because the halved MLRSTB inverter and SENB pull-up raise SENB later. The check allows 10% of VDD, 100 to 132 mV.
 
 ## Sizing attempts
 
-| Attempt | Change | Result (core bench, schematic, 2026-12-22) |
+| Attempt | Change | Result |
 |---|---|---|
-| 1 | charge path 0.6/0.13, tail 0.6, KP sink L 1 um, d sink L 4 um, first-cut keeper and hold stage | right at all five corners; residual 1.54 uA at ff_hot; search time 2.50 ns at ss_cold; MP3 / KP sink 0.98 at fs_cold; V_D 393 mV at ss_cold and 430 mV at sf_cold |
-| 2 | sinks and keeper split into a switch and a long device, d sink 4 um, new hold stage | right at all five corners; residual 0.51 uA; search time 2.00 ns at sf_cold; race margin 0.15 ns in one of five samples at ss, -20 C, with SP peaking at 218 mV |
-| 3 | d sink 5 um | as in the tables above; condition 3 still fails at ss_cold and sf_cold |
+| 1 | charge path 0.6/0.13, tail 0.6, KP sink L 1 um, d sink L 4 um, first-cut keeper and hold stage | right at all five corners; residual 1.54 uA at ff_hot; search time 2.50 ns at ss_cold (core, 2026-12-22) |
+| 2 | sinks and keeper split into a switch and a long device, d sink 4 um, new hold stage | right at all five corners; race margin 0.15 ns in one of five samples at ss, -20 C (core, 2026-12-22) |
+| 3 | d sink 5 um | 3.23 ns with two late matches at sf, 1.0 V, 85 C; three of 50 samples late at ss, 85 C; gap 29 mV at ss_cold (core and margin, 2026-12-22 and 2026-12-23) |
+| 4 | keeper removed; MP2 1.2 um and d sink 0.3/1.2 um; MISMATCH inverter PMOS 0.6 um; one shared tail | 1.84 ns worst search time, but 3.74 uA residual after a match at ff, 1.32 V, 85 C (core, lab, variant v_m14) |
+| 5 | as 4 with split tails | every row of the core bench met at ten points, worst 2.23 ns (build/run/dmlsa_a2_core); d load 0.084 and 0.115 ns/fF; gap at sf, 1.0 V, 85 C 20.0 mV with sigma 7.1 mV over 12 samples (lab); 2131 fJ a search, pair and sink 316 fJ (build/run/dmlsa_a2_energy) |
+| 6 | as 5 with MP2 and the d sink halved, control and reset devices trimmed | the tables above |
 
-The bench of attempt 1 drove every SD and D bit from its own inverter and loaded each read bitline with the read sense. Those were later shared and replaced by holding inverters, which cut the CPU time at tt from 52 s to 38 s and left the tt figures of attempt 2 unchanged.
+Other trials on the core bench (lab, 2026-12-23), none kept:
 
-## Not run
+- MP2 gated by MN1's drain instead of ML, with MP1 as a current limit. MN1 did not leave saturation, the drain never fell low enough to hold MP2 on, and every search was decided as a match.
+- A minimum inverter on d driving the d hold device, as regeneration. Driving XMNH from it latched d low through the reset. Driving a bypass of the long sink device from it cut the d-load change by only 0.01 ns/fF, and with no other hold d rose again after the match and SEARCH oscillated (4 extra edges at sf, 85 C).
+- The d sink also gated by KP, so that a falling KP starves the match side. With a shared tail it slowed the mismatch side by 0.2 ns.
+- A PMOS in parallel with the d sink, to make the sink track the PMOS corner. Its current falls with d, and no size gave a better trade between the race and the gap.
+- MN1 at 0.9 um (gap at sf, 85 C +14 mV, race margin halved) and the match switch MS3 at 0.6 um (race margin +0.1 ns, gap at sf, 85 C -3 mV and more SL and ML energy).
 
-The startup bench, the energy bench and the macro bench were not run with the new DMLSA and hold stage. The energy budget line for the pair and sink current assumed about 12 uA a word, and the sinks now draw about 18 uA at tt, so the energy bench must recount it.
+## What is not met
+
+Condition 3 at sf, 1.0 V, 85 C (3.1 sigma) and the d-load row (0.137 to 0.181 ns/fF) are left at these figures after attempts 4 to 6. Both come from the same cause. V_D is set by a PMOS current (MP2) against an NMOS sink, and the ML ceiling by an NMOS (MN1). At sf the PMOS is fast and the NMOS slow, so V_D sits highest against the lowest ceiling, and the same trip level sits lowest at fs, where the far-bit race is tightest (0.20 ns). Every size that lowers V_D at sf, whether a stronger d sink, a wider MN1 or a narrower MP2, takes race margin at fs_cold and tt, and every step that widens the race, a stronger KP sink or a narrower KP-side tail, fails condition 1 at fs_cold. The d load falls only with more current in the d sink, which flows from SEARCH to the decision in every word. Attempt 5 doubled it and reached 0.115 ns/fF at sf, 1.0 V, 85 C, still above the target, for 86 fJ a search more in the pair and sink part (316 fJ in build/run/dmlsa_a2_energy against 230 fJ in a lab copy of the same testbench on the final netlist, both before the input-pin count), which the energy row cannot spare. A match side whose trip tracks the PMOS corner, for example sinks mirrored from a PMOS reference at the array edge, would remove the conflict but needs a bias line, which the core's fixed port list has no room for.

@@ -29,4 +29,6 @@ This is the open third sizing condition of the DMLSA. The match side trips on ML
 
 ## Fix
 
-Not fixed. The match trip must move down, away from the ceiling, and the mismatch side must then decide earlier to keep the far-bit race (condition 2). The next attempt is a wider match switch in the cell, so that SML follows ML more closely and KP falls sooner, followed by a shorter D sink. The row stays on the open list with these figures.
+The mismatch side was made faster first, so that the match side could trip lower. The KP keeper, whose long channel hung on KP, was removed and the MISMATCH inverter's PMOS doubled. The match side then got about four times its current, with MP2 twice as wide, so that d falls soon after ML passes the trip instead of on the slow final approach of ML. The pair's halves got separate tail switches so that KP holds after a match without a keeper. The sizes and their reasons are in the DMLSA sizing note, and the wider match switch was tried there and not kept.
+
+The full mismatch row was rerun on the resized DMLSA (core bench, ss, 1.0 V, 50 samples at each end, schematic, 2026-12-23, run folders build/run/dmlsa_a3_mc_cold and build/run/dmlsa_a3_mc_hot). No sample made a wrong decision at either end. At 85 C the search time ran from 1.77 to 2.19 ns, V_D from 438 to 472 mV, and the latest MM crossing came about 0.7 ns before the 6.0 ns point of the cycle.
