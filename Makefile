@@ -87,6 +87,7 @@ decks: encoder
 	$(PYTHON) scripts/write_macro_cell.py
 	$(PYTHON) scripts/write_macro_bench.py
 	$(PYTHON) scripts/write_energy_bench.py
+	$(PYTHON) scripts/write_energy_bench.py --split
 
 # draw the core from the cell netlists with the kit's transistor generators
 layout:

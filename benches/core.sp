@@ -13,17 +13,20 @@ XN out in vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.
 
 * one column: search-line driver, write driver, read bitline held high, and the column wires
 * The read bitlines are held high as by their precharge, which is on in every search cycle.
-* Each line carries 12.8 fF of wire and about 2 fF of the other 15 words' junctions. SL and
-* SLB also carry those words' XOR inputs.
-.subckt bench_column sd d we pre_n bl blb sl slb rbl vdrv
+* Each line carries the wire of the other 15 words and about 2.2 fF of their junctions, and SL
+* and SLB also their XOR inputs (13.2 fF). Bits 4 to 15 (own=1) add the wire over this word's
+* schematic cell, which the extracted core carries itself for bits 0 to 3. The wire per word is
+* the extracted cell's (make extract, build/run/layout2_extract, 2026-12-23): SL 1.65, SLB 1.57,
+* BL 1.35, BLB 1.27 and RBL 1.47 fF.
+.subckt bench_column sd d we pre_n bl blb sl slb rbl vdrv own=0
 XSL sd sl slb vdrv 0 moucam_sldrv
 XWR d we pre_n bl blb vdrv 0 moucam_wrdrv
 XRD 0 rbl vdrv 0 bench_inverter
-CSL sl 0 26f
-CSLB slb 0 26f
-CBL bl 0 15f
-CBLB blb 0 15f
-CRBL rbl 0 15f
+CSL sl 0 {15*1.65f + 13.2f + own*1.65f}
+CSLB slb 0 {15*1.57f + 13.2f + own*1.57f}
+CBL bl 0 {15*1.35f + 2.2f + own*1.35f}
+CBLB blb 0 {15*1.27f + 2.2f + own*1.27f}
+CRBL rbl 0 {15*1.47f + 2.2f + own*1.47f}
 .ends bench_column
 
 * power the word alone from VWORD
@@ -50,13 +53,14 @@ XCTRL mlrst search_en sen senb mlrstb vdrv 0 moucam_ctrl
 
 * load the control lines with their wires, and the lines across the array also with the
 * gates of the other 15 words at 1.6 fF per um of gate width
-* MLRST 0.45 um, MLRSTB 0.15 um, SEN 0.45 um and SENB 0.75 um a word, each on 12.8 fF of wire.
+* MLRST 0.45 um, MLRSTB 0.15 um, SEN 0.45 um and SENB 0.75 um a word, each on 15.8 fF of wire
+* (16 rows of 4.94 um at 0.2 fF per um).
 * SEARCH_EN only reaches the control block.
 CEN search_en 0 4f
-CRST mlrst 0 24f
-CRSTB mlrstb 0 16f
-CSEN sen 0 24f
-CSENB senb 0 31f
+CRST mlrst 0 26.6f
+CRSTB mlrstb 0 19.4f
+CSEN sen 0 26.6f
+CSENB senb 0 33.8f
 CWL wl 0 16f
 CRWL rwl 0 16f
 CPRE pre_n 0 16f
@@ -86,18 +90,18 @@ XC0 sd0 d_zero we pre_n bl0 blb0 sl0 slb0 rbl0 vdrv bench_column
 XC1 sd_zero d_zero we pre_n bl1 blb1 sl1 slb1 rbl1 vdrv bench_column
 XC2 sd_one d_one we pre_n bl2 blb2 sl2 slb2 rbl2 vdrv bench_column
 XC3 sd_one d_one we pre_n bl3 blb3 sl3 slb3 rbl3 vdrv bench_column
-XC4 sd_one d_one we pre_n bl4 blb4 sl4 slb4 rbl4 vdrv bench_column
-XC5 sd_one d_one we pre_n bl5 blb5 sl5 slb5 rbl5 vdrv bench_column
-XC6 sd_zero d_zero we pre_n bl6 blb6 sl6 slb6 rbl6 vdrv bench_column
-XC7 sd_zero d_zero we pre_n bl7 blb7 sl7 slb7 rbl7 vdrv bench_column
-XC8 sd_zero d_zero we pre_n bl8 blb8 sl8 slb8 rbl8 vdrv bench_column
-XC9 sd_one d_one we pre_n bl9 blb9 sl9 slb9 rbl9 vdrv bench_column
-XC10 sd_zero d_zero we pre_n bl10 blb10 sl10 slb10 rbl10 vdrv bench_column
-XC11 sd_one d_one we pre_n bl11 blb11 sl11 slb11 rbl11 vdrv bench_column
-XC12 sd_one d_one we pre_n bl12 blb12 sl12 slb12 rbl12 vdrv bench_column
-XC13 sd_zero d_zero we pre_n bl13 blb13 sl13 slb13 rbl13 vdrv bench_column
-XC14 sd_one d_one we pre_n bl14 blb14 sl14 slb14 rbl14 vdrv bench_column
-XC15 sd15 d_zero we pre_n bl15 blb15 sl15 slb15 rbl15 vdrv bench_column
+XC4 sd_one d_one we pre_n bl4 blb4 sl4 slb4 rbl4 vdrv bench_column own=1
+XC5 sd_one d_one we pre_n bl5 blb5 sl5 slb5 rbl5 vdrv bench_column own=1
+XC6 sd_zero d_zero we pre_n bl6 blb6 sl6 slb6 rbl6 vdrv bench_column own=1
+XC7 sd_zero d_zero we pre_n bl7 blb7 sl7 slb7 rbl7 vdrv bench_column own=1
+XC8 sd_zero d_zero we pre_n bl8 blb8 sl8 slb8 rbl8 vdrv bench_column own=1
+XC9 sd_one d_one we pre_n bl9 blb9 sl9 slb9 rbl9 vdrv bench_column own=1
+XC10 sd_zero d_zero we pre_n bl10 blb10 sl10 slb10 rbl10 vdrv bench_column own=1
+XC11 sd_one d_one we pre_n bl11 blb11 sl11 slb11 rbl11 vdrv bench_column own=1
+XC12 sd_one d_one we pre_n bl12 blb12 sl12 slb12 rbl12 vdrv bench_column own=1
+XC13 sd_zero d_zero we pre_n bl13 blb13 sl13 slb13 rbl13 vdrv bench_column own=1
+XC14 sd_one d_one we pre_n bl14 blb14 sl14 slb14 rbl14 vdrv bench_column own=1
+XC15 sd15 d_zero we pre_n bl15 blb15 sl15 slb15 rbl15 vdrv bench_column own=1
 
 * place the word under test
 XW mlrst mlrstb sen senb mm wl rwl
@@ -117,12 +121,12 @@ XE35 e35 venc 0 mm venc 0 sg13g2_o21ai_1
 XE54 e54 mm venc 0 venc 0 sg13g2_a21oi_1
 XE55 e55 mm 0 venc 0 sg13g2_nor2_1
 
-* add the MM wire, 64 um across 16 word rows at 0.2 fF per um
-CMM mm 0 12.8f
+* add the MM wire, 16 word rows of 4.94 um at 0.2 fF per um
+CMM mm 0 15.8f
 
 .control
 set num_threads=1
-save v(search_en) v(mlrst) v(mm) v(xw.xcore.sp) v(xw.xcore.mismatch) v(xw.xcore.xsense.search) v(xw.ml) v(xw.sml) i(vword)
+save v(search_en) v(mlrst) v(mm) v(xw.xcore.sp) v(xw.xcore.mismatch) v(xw.xcore.xsense_search) v(xw.ml) v(xw.sml) i(vword)
 + v(xw.xb4.q) v(xw.xb5.q) v(xw.xb6.q) v(xw.xb7.q) v(xw.xb8.q) v(xw.xb9.q) v(xw.xb10.q) v(xw.xb11.q)
 + v(xw.xb12.q) v(xw.xb13.q) v(xw.xb14.q) v(xw.xb15.q)
 let run_end = 0
@@ -293,7 +297,7 @@ foreach k 2 3 4 5 6
 
 * count edges between the self-disable and the next reset
   let tsf = -1
-  meas tran tsf when v(xw.xcore.xsense.search)=$&half fall=1 td=$&ten
+  meas tran tsf when v(xw.xcore.xsense_search)=$&half fall=1 td=$&ten
   if tsf < 0
     let extra = extra + 1
     let tsf = tdec
@@ -313,8 +317,8 @@ foreach k 2 3 4 5 6
   let p_lo = -10
   let m_hi = 10
   let m_lo = -10
-  meas tran s_hi max v(xw.xcore.xsense.search) from=$&ws to=$&we
-  meas tran s_lo min v(xw.xcore.xsense.search) from=$&ws to=$&we
+  meas tran s_hi max v(xw.xcore.xsense_search) from=$&ws to=$&we
+  meas tran s_lo min v(xw.xcore.xsense_search) from=$&ws to=$&we
   meas tran p_hi max v(xw.xcore.sp) from=$&ws to=$&we
   meas tran p_lo min v(xw.xcore.sp) from=$&ws to=$&we
   meas tran m_hi max v(xw.xcore.mismatch) from=$&ws to=$&we

@@ -19,17 +19,22 @@ XN2 Y n VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88
 .ends benchbuf
 
 * one column: search-line driver, write driver and read sense, each behind a bench buffer
-.subckt bench_column sd_src d_src we pre_n sl slb bl blb rbl q vdrv
+* Each line carries the wire of the other 15 words and about 2.2 fF of their junctions, and SL
+* and SLB also their XOR inputs (13.2 fF). Bits 4 to 15 (own=1) add the wire over this word's
+* schematic cell, which the extracted core carries itself for bits 0 to 3. The wire per word is
+* the extracted cell's (make extract, build/run/layout2_extract, 2026-12-23): SL 1.65, SLB 1.57,
+* BL 1.35, BLB 1.27 and RBL 1.47 fF.
+.subckt bench_column sd_src d_src we pre_n sl slb bl blb rbl q vdrv own=0
 XBSD sd_src sd vdrv 0 benchbuf
 XSL sd sl slb vdrv 0 moucam_sldrv
 XBD d_src d vdrv 0 benchbuf
 XWR d we pre_n bl blb vdrv 0 moucam_wrdrv
 XRD pre_n rbl q vdrv 0 moucam_rdsense
-CSL sl 0 25.6f
-CSLB slb 0 25.6f
-CBL bl 0 12.8f
-CBLB blb 0 12.8f
-CRBL rbl 0 12.8f
+CSL sl 0 {15*1.65f + 13.2f + own*1.65f}
+CSLB slb 0 {15*1.57f + 13.2f + own*1.57f}
+CBL bl 0 {15*1.35f + 2.2f + own*1.35f}
+CBLB blb 0 {15*1.27f + 2.2f + own*1.27f}
+CRBL rbl 0 {15*1.47f + 2.2f + own*1.47f}
 CQ q 0 5f
 .ends bench_column
 
@@ -79,14 +84,14 @@ XBEN en_in search_en vdrv 0 benchbuf
 XBRST rst_in mlrst vdrv 0 benchbuf
 
 * make SEN, SENB and MLRSTB as the array edge does
-* Each line across the array carries 12.8 fF of wire and the gates of the other 15 words at
+* Each line across the array carries 15.8 fF of wire and the gates of the other 15 words at
 * 1.6 fF per um of gate width, as in the core bench.
 XCTRL mlrst search_en sen senb mlrstb vdrv 0 moucam_ctrl
 CEN search_en 0 4f
-CRST mlrst 0 30f
-CRSTB mlrstb 0 20f
-CSEN sen 0 24f
-CSENB senb 0 31f
+CRST mlrst 0 26.6f
+CRSTB mlrstb 0 19.4f
+CSEN sen 0 26.6f
+CSENB senb 0 33.8f
 
 * key DA3C until c4, 5A3C in c4, DA3C in c5 and c6, 5A3C in c7 so that the search after the
 * second overlap agrees with the wrong state, DA3C in c8, 5A3C in c9
@@ -99,18 +104,18 @@ XC0 0 d_fall we pre_n sl0 slb0 bl0 blb0 rbl0 q0 vdrv bench_column
 XC1 0 d_fall we pre_n sl1 slb1 bl1 blb1 rbl1 q1 vdrv bench_column
 XC2 rail d_rise we pre_n sl2 slb2 bl2 blb2 rbl2 q2 vdrv bench_column
 XC3 rail d_rise we pre_n sl3 slb3 bl3 blb3 rbl3 q3 vdrv bench_column
-XC4 rail d_rise we pre_n sl4 slb4 bl4 blb4 rbl4 q4 vdrv bench_column
-XC5 rail d_rise we pre_n sl5 slb5 bl5 blb5 rbl5 q5 vdrv bench_column
-XC6 0 d_fall we pre_n sl6 slb6 bl6 blb6 rbl6 q6 vdrv bench_column
-XC7 0 d_fall we pre_n sl7 slb7 bl7 blb7 rbl7 q7 vdrv bench_column
-XC8 0 d_fall we pre_n sl8 slb8 bl8 blb8 rbl8 q8 vdrv bench_column
-XC9 rail d_rise we pre_n sl9 slb9 bl9 blb9 rbl9 q9 vdrv bench_column
-XC10 0 d_fall we pre_n sl10 slb10 bl10 blb10 rbl10 q10 vdrv bench_column
-XC11 rail d_rise we pre_n sl11 slb11 bl11 blb11 rbl11 q11 vdrv bench_column
-XC12 rail d_rise we pre_n sl12 slb12 bl12 blb12 rbl12 q12 vdrv bench_column
-XC13 0 d_fall we pre_n sl13 slb13 bl13 blb13 rbl13 q13 vdrv bench_column
-XC14 rail d_rise we pre_n sl14 slb14 bl14 blb14 rbl14 q14 vdrv bench_column
-XC15 sd15_in d_fall we pre_n sl15 slb15 bl15 blb15 rbl15 q15 vdrv bench_column
+XC4 rail d_rise we pre_n sl4 slb4 bl4 blb4 rbl4 q4 vdrv bench_column own=1
+XC5 rail d_rise we pre_n sl5 slb5 bl5 blb5 rbl5 q5 vdrv bench_column own=1
+XC6 0 d_fall we pre_n sl6 slb6 bl6 blb6 rbl6 q6 vdrv bench_column own=1
+XC7 0 d_fall we pre_n sl7 slb7 bl7 blb7 rbl7 q7 vdrv bench_column own=1
+XC8 0 d_fall we pre_n sl8 slb8 bl8 blb8 rbl8 q8 vdrv bench_column own=1
+XC9 rail d_rise we pre_n sl9 slb9 bl9 blb9 rbl9 q9 vdrv bench_column own=1
+XC10 0 d_fall we pre_n sl10 slb10 bl10 blb10 rbl10 q10 vdrv bench_column own=1
+XC11 rail d_rise we pre_n sl11 slb11 bl11 blb11 rbl11 q11 vdrv bench_column own=1
+XC12 rail d_rise we pre_n sl12 slb12 bl12 blb12 rbl12 q12 vdrv bench_column own=1
+XC13 0 d_fall we pre_n sl13 slb13 bl13 blb13 rbl13 q13 vdrv bench_column own=1
+XC14 rail d_rise we pre_n sl14 slb14 bl14 blb14 rbl14 q14 vdrv bench_column own=1
+XC15 sd15_in d_fall we pre_n sl15 slb15 bl15 blb15 rbl15 q15 vdrv bench_column own=1
 
 * word under test, at encoder input 8
 XW mlrst mlrstb sen senb mm wl rwl
@@ -121,8 +126,8 @@ XW mlrst mlrstb sen senb mm wl rwl
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + vword 0 moucam_word
 
-* MM wire, 0.8 fF a word across the array
-CMM mm 0 12.8f
+* MM wire, 16 word rows of 4.94 um at 0.2 fF per um
+CMM mm 0 15.8f
 
 * encoder, with the other fifteen words mismatching
 VCLK clk_in 0 PULSE(0 {vdd} {c0-0.04n} 80p 80p 4.92n 10n)
@@ -161,7 +166,7 @@ XUPSET xw.xcore.kp upset 0 0 sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.
 * device lands on a floating node and the check of SP or MISMATCH fails.
 VUPSETD upsetd_in 0 PWL(0 0 {c6+2.56n} 0 {c6+2.64n} {vdd} {c6+5.16n} {vdd} {c6+5.24n} 0)
 XBUPSETD upsetd_in upsetd vdrv 0 benchbuf
-XUPSETD xw.xcore.xsense.d upsetd 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XUPSETD xw.xcore.xsense_d upsetd 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 VUPSETK upsetk_in 0 PWL(0 0 {tramp} {vdd} {c6+2.56n} {vdd} {c6+2.64n} 0 {c6+5.16n} 0 {c6+5.24n} {vdd})
 XBUPSETK upsetk_in upsetk vdrv 0 benchbuf
 XUPSETK xw.xcore.kp upsetk vdrv vdrv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -169,9 +174,9 @@ XUPSETK xw.xcore.kp upsetk vdrv vdrv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.
 .control
 set num_threads=1
 save i(vword) v(search_en) v(mlrst) v(mm) v(hit) v(multi_hit) v(addr0) v(addr1) v(addr2) v(addr3)
-+ v(xw.xcore.kp) v(xw.xcore.mismatch) v(xw.xcore.sp) v(xw.xcore.xsense.d) v(sen) v(xw.xcore.xsense.search)
++ v(xw.xcore.kp) v(xw.xcore.mismatch) v(xw.xcore.sp) v(xw.xcore.xsense_d) v(sen) v(xw.xcore.xsense_search)
 + v(xw.ml) v(xw.sml)
-+ v(xw.xcore.xb0.q) v(xw.xcore.xb1.q) v(xw.xcore.xb2.q) v(xw.xcore.xb3.q)
++ v(xw.xcore.xb0_q) v(xw.xcore.xb1_q) v(xw.xcore.xb2_q) v(xw.xcore.xb3_q)
 + v(xw.xb4.q) v(xw.xb5.q) v(xw.xb6.q) v(xw.xb7.q) v(xw.xb8.q) v(xw.xb9.q)
 + v(xw.xb10.q) v(xw.xb11.q) v(xw.xb12.q) v(xw.xb13.q) v(xw.xb14.q) v(xw.xb15.q)
 let c0 = cycle0
@@ -224,7 +229,7 @@ let force_d = 99
 let force_kp = -1
 let force_mismatch = 99
 let force_sen = -1
-meas tran force_d find v(xw.xcore.xsense.d) at=$&t_force
+meas tran force_d find v(xw.xcore.xsense_d) at=$&t_force
 meas tran force_kp find v(xw.xcore.kp) at=$&t_force
 meas tran force_mismatch find v(xw.xcore.mismatch) at=$&t_force
 meas tran force_sen find v(sen) at=$&t_force
@@ -244,13 +249,13 @@ let match_mm = 99
 let match_search = 99
 let match_mlrst = 99
 meas tran match_sp find v(xw.xcore.sp) at=$&t_match
-meas tran match_d find v(xw.xcore.xsense.d) at=$&t_match
+meas tran match_d find v(xw.xcore.xsense_d) at=$&t_match
 meas tran match_mismatch find v(xw.xcore.mismatch) at=$&t_match
 meas tran match_kp find v(xw.xcore.kp) at=$&t_match
 meas tran match_mm find v(mm) at=$&t_match
 meas tran match_mlrst find v(mlrst) at=$&t_match
 let t_before = c0 + 63.5e-9
-meas tran match_search max v(xw.xcore.xsense.search) from=$&t_before to=$&t_match
+meas tran match_search max v(xw.xcore.xsense_search) from=$&t_before to=$&t_match
 echo "startup: before the second reset SP $&match_sp d $&match_d MISMATCH $&match_mismatch KP $&match_kp MM $&match_mm V"
 if match_sp < high | match_d > low | match_mismatch > low | match_mm > low | match_mlrst > low
   let errors = errors + 1
@@ -269,7 +274,7 @@ let t_second = c0 + 19.5e-9
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let i = $bit
   if i < 4
-    set node = xw.xcore.xb{$bit}.q
+    set node = xw.xcore.xb{$bit}_q
   else
     set node = xw.xb{$bit}.q
   end
@@ -332,7 +337,7 @@ while phase < 2
   let i_min = -1
   let i_avg = -1
   meas tran sen_max max v(sen) from=$&t_settled to=$&t_off
-  meas tran search_max max v(xw.xcore.xsense.search) from=$&t_on to=$&t_off
+  meas tran search_max max v(xw.xcore.xsense_search) from=$&t_on to=$&t_off
   meas tran i_min min i(vword) from=$&t_on to=$&t_off
   meas tran i_avg avg i(vword) from=$&t_quiet to=$&t_off
   let overlap_sen_mv = max(overlap_sen_mv, 1000*sen_max)

@@ -23,8 +23,11 @@ XB13 BL13 BLB13 WL SL13 SLB13 ml sml RWL RBL13 VDD VSS moucam_cell
 XB14 BL14 BLB14 WL SL14 SLB14 ml sml RWL RBL14 VDD VSS moucam_cell
 XB15 BL15 BLB15 WL SL15 SLB15 ml sml RWL RBL15 VDD VSS moucam_cell
 
-* estimated ML and SML wire of bits 4 to 15
-CML ml VSS 12f
-CSML sml VSS 12f
+* add the ML and SML wire of bits 4 to 15, with their coupling
+* From the extracted cell (make extract, build/run/layout2_extract, 2026-12-23): ML 1.10 fF,
+* SML 1.07 fF and ML to SML 0.044 fF a bit, the RWL shield between them counted as ground.
+CML ml VSS 13.2f
+CSML sml VSS 12.84f
+CMLSML ml sml 0.53f
 
 .ends moucam_word

@@ -59,28 +59,41 @@ def pwl_source(name, node, level0, changes):
     return lines
 
 
-def cell_path(word, bit):
-    """Instance path of one cell inside xmacro; bits 0 to 3 sit in the core."""
+# Join of an inner net of the drawn core to its block's instance. The extracted core names
+# them xb0_q, xhold_held and so on. signoff maps a probe such as xcore.xb0.q onto xcore.xb0_q
+# only where the path starts at the core's own instance, and the macro places the core inside
+# each word, so a deck for the extracted core names the extracted nets itself.
+EXTRACTED = "_"
+SCHEMATIC = "."
+
+
+def core_net(word, inner, join):
+    """Full name of an inner net of word's core, such as inner 'xhold' 'held'."""
+    return f"xmacro.xw{word}.xcore.{inner[0]}{join}{inner[1]}"
+
+
+def cell_net(word, bit, node, join):
+    """Full name of node q or qb of one cell inside xmacro; bits 0 to 3 sit in the core."""
     if bit < 4:
-        return f"xmacro.xw{word}.xcore.xb{bit}"
-    return f"xmacro.xw{word}.xb{bit}"
+        return core_net(word, (f"xb{bit}", node), join)
+    return f"xmacro.xw{word}.xb{bit}.{node}"
 
 
-def start_state(start_words, latch_per_line):
+def start_state(start_words, latch_per_line, join):
     """Return .ic lines that set every cell to its start word and every MM latch to 0."""
     lines = []
     for word, value in enumerate(start_words):
         tokens = []
         for bit in range(16):
             high = (value >> bit) & 1
-            tokens.append(f"v({cell_path(word, bit)}.q)={'{vdd}' if high else '0'}")
-            tokens.append(f"v({cell_path(word, bit)}.qb)={'0' if high else '{vdd}'}")
+            tokens.append(f"v({cell_net(word, bit, 'q', join)})={'{vdd}' if high else '0'}")
+            tokens.append(f"v({cell_net(word, bit, 'qb', join)})={'0' if high else '{vdd}'}")
         for i in range(0, len(tokens), 8):
             lines.append((".ic " if i == 0 else "+ ") + " ".join(tokens[i:i + 8]))
     tokens = []
     for word in range(len(start_words)):
-        tokens.append(f"v(xmacro.xw{word}.xcore.xhold.held)=0")
-        tokens.append(f"v(xmacro.xw{word}.xcore.xhold.qb)={{vdd}}")
+        tokens.append(f"v({core_net(word, ('xhold', 'held'), join)})=0")
+        tokens.append(f"v({core_net(word, ('xhold', 'qb'), join)})={{vdd}}")
     for i in range(0, len(tokens), latch_per_line):
         lines.append((".ic " if i == 0 else "+ ") + " ".join(tokens[i:i + latch_per_line]))
     return lines

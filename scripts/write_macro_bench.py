@@ -3,7 +3,7 @@
 import argparse
 import os
 
-from deck_parts import PREAMBLE, pwl_source, start_state, time_ns
+from deck_parts import EXTRACTED, PREAMBLE, pwl_source, start_state, time_ns
 
 N = 16
 K = 0xB5E6
@@ -16,6 +16,9 @@ parser.add_argument("--words", type=int, default=16, help="words written and rea
 arguments = parser.parse_args()
 out = arguments.output
 nwrite = arguments.words
+
+# the macro testbench runs on the extracted core
+J = EXTRACTED
 
 words = [K ^ (1 << w) for w in range(N)]
 keys = [K, K ^ 1, K ^ (1 << 15)]
@@ -141,7 +144,7 @@ L.append("")
 
 L.append("* start every cell at the complement of its data and every MM latch at 0")
 start_words = [(words[w] ^ MASK) if w < nwrite else words[w] for w in range(N)]
-L += start_state(start_words, 4)
+L += start_state(start_words, 4, J)
 L.append("")
 
 # control
@@ -152,12 +155,12 @@ C.append("")
 C.append("* save the start-state nodes, MM lines and outputs")
 C.append(f"foreach w {' '.join(str(w) for w in range(N))}")
 C.append("  foreach b 0 1 2 3")
-C.append("    save xmacro.xw{$w}.xcore.xb{$b}.q xmacro.xw{$w}.xcore.xb{$b}.qb")
+C.append("    save xmacro.xw{$w}.xcore.xb{$b}" + J + "q xmacro.xw{$w}.xcore.xb{$b}" + J + "qb")
 C.append("  end")
 C.append("  foreach b 4 5 6 7 8 9 10 11 12 13 14 15")
 C.append("    save xmacro.xw{$w}.xb{$b}.q xmacro.xw{$w}.xb{$b}.qb")
 C.append("  end")
-C.append("  save xmacro.xw{$w}.xcore.xhold.held xmacro.xw{$w}.xcore.xhold.qb xmacro.mm{$w} q{$w}")
+C.append("  save xmacro.xw{$w}.xcore.xhold" + J + "held xmacro.xw{$w}.xcore.xhold" + J + "qb xmacro.mm{$w} q{$w}")
 C.append("end")
 C.append("save addr0 addr1 addr2 addr3 hit multi_hit")
 C.append("")
@@ -178,9 +181,9 @@ C.append(f"foreach w {wr_list}")
 C.append("  foreach b 0 1 2 3")
 C.append("    let want = 1 - floor(stored[$w] / 2^$b) % 2")
 C.append("    let level = -1")
-C.append("    let level = v(xmacro.xw{$w}.xcore.xb{$b}.q)[0]")
+C.append("    let level = v(xmacro.xw{$w}.xcore.xb{$b}" + J + "q)[0]")
 C.append("    let levelb = -1")
-C.append("    let levelb = v(xmacro.xw{$w}.xcore.xb{$b}.qb)[0]")
+C.append("    let levelb = v(xmacro.xw{$w}.xcore.xb{$b}" + J + "qb)[0]")
 C.append("    if level < -0.5 or levelb < -0.5 or (level > half) ne want or (levelb > half) eq want")
 C.append("      let start_errors = start_errors + 1")
 C.append("    end")
@@ -198,9 +201,9 @@ C.append("  end")
 C.append("end")
 C.append(f"foreach w {wl_list}")
 C.append("  let level = -1")
-C.append("  let level = v(xmacro.xw{$w}.xcore.xhold.held)[0]")
+C.append("  let level = v(xmacro.xw{$w}.xcore.xhold" + J + "held)[0]")
 C.append("  let levelb = -1")
-C.append("  let levelb = v(xmacro.xw{$w}.xcore.xhold.qb)[0]")
+C.append("  let levelb = v(xmacro.xw{$w}.xcore.xhold" + J + "qb)[0]")
 C.append("  if level < -0.5 or levelb < -0.5 or level > half or levelb < half")
 C.append("    let start_errors = start_errors + 1")
 C.append("  end")
@@ -211,7 +214,7 @@ C.append("* check every cell after the last write")
 C.append("let write_errors = 0")
 tw = (READ0 * 10) - 0.5
 C.append(f"foreach w {wr_list}")
-for grp, path in [("0 1 2 3", "xmacro.xw{$w}.xcore.xb{$b}.q"), ("4 5 6 7 8 9 10 11 12 13 14 15", "xmacro.xw{$w}.xb{$b}.q")]:
+for grp, path in [("0 1 2 3", "xmacro.xw{$w}.xcore.xb{$b}" + J + "q"), ("4 5 6 7 8 9 10 11 12 13 14 15", "xmacro.xw{$w}.xb{$b}.q")]:
     C.append(f"  foreach b {grp}")
     C.append("    let want = floor(stored[$w] / 2^$b) % 2")
     C.append("    let level = -1")

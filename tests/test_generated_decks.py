@@ -8,23 +8,24 @@ import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# writer script, committed file
+# writer script, its options, committed file
 GENERATED = [
-    ("write_macro_cell.py", os.path.join("cells", "moucam_macro.sp")),
-    ("write_macro_bench.py", os.path.join("benches", "macro.sp")),
-    ("write_energy_bench.py", os.path.join("benches", "energy.sp")),
+    ("write_macro_cell.py", [], os.path.join("cells", "moucam_macro.sp")),
+    ("write_macro_bench.py", [], os.path.join("benches", "macro.sp")),
+    ("write_energy_bench.py", [], os.path.join("benches", "energy.sp")),
+    ("write_energy_bench.py", ["--split"], os.path.join("benches", "energy_split.sp")),
 ]
 
 
 class CommittedMatchesWriter(unittest.TestCase):
     def test_each_file_is_current(self):
-        for script, committed in GENERATED:
+        for script, options, committed in GENERATED:
             with self.subTest(committed=committed):
                 print(f"\ngenerated decks: rewriting {committed}", file=sys.stderr)
                 with tempfile.TemporaryDirectory() as scratch:
                     output = os.path.join(scratch, os.path.basename(committed))
                     result = subprocess.run(
-                        [sys.executable, os.path.join(ROOT, "scripts", script), "--output", output],
+                        [sys.executable, os.path.join(ROOT, "scripts", script), *options, "--output", output],
                         cwd=ROOT,
                         capture_output=True,
                         text=True,
@@ -38,7 +39,7 @@ class CommittedMatchesWriter(unittest.TestCase):
                 self.assertEqual(fresh, kept, f"{committed} differs from what scripts/{script} writes")
 
     def test_each_file_names_its_writer(self):
-        for script, committed in GENERATED:
+        for script, options, committed in GENERATED:
             with self.subTest(committed=committed):
                 with open(os.path.join(ROOT, committed), encoding="utf-8") as handle:
                     second = handle.read().splitlines()[1]
