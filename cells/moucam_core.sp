@@ -4,7 +4,7 @@
 + BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SL0 SL1 SL2 SL3 SLB0 SLB1 SLB2 SLB3
 + RBL0 RBL1 RBL2 RBL3 VDD VSS
 
-XRESET MLRST MLRSTB ML SML kp sp VDD VSS moucam_mlreset
+XRESET MLRST MLRSTB SENB ML SML kp sp VDD VSS moucam_mlreset
 XSENSE SEN SENB ML SML kp sp mismatch VDD VSS moucam_dmlsa
 XHOLD mismatch sp MM VDD VSS moucam_mmbuf
 

@@ -570,97 +570,96 @@ set cell_table {
     }
 }
 
-# The sense amplifier, its reset and the hold stage have PMOS above NMOS. From the left come the hold
-# stage, the search NOR, the latch with the keeper's long device over the KP and d sinks, the pair, the d
-# devices with the SP NOR, and the charge and reset devices next to bit 0. Node d stays on Metal1 and poly.
+# The sense amplifier, its reset and the hold stage have PMOS above NMOS.
 set sense_table {
     rows {
         p {y 4.29 land up items {
-            {xhf1 xhb1 xclr} {xsi1} {xbf1} | {-xsg1 xsg2 xsg3} | {xmi1 xmpk xmpkl xrkp} 17.69 {dummy xmp3 xmp2 dummy} {xmpr xsp1 xsp2}
-            {-xmp4} {-xsb1} 24.02 {xmp1}}}
+            {xbf1} {xhf1 xhb1 xclr} {xsi1} | {-xsg1 xsg2 xsg3} | {xsp1 xsp2} {-xmpr} {dummy xmp2} {xmp3 dummy} {xmp4k xmp4}
+            | 16.62 {xrkp xmi1} {xsb1} {-xmp1}}}
         n {y 0.89 land down items {
-            {xhf2 xhb2 xset} 3.4 {xsi2} {xbf2} | {-xsg4 xsg5 xsg6} | {xmi2} {xmn3f xmn3} {-xmn2l xmn2} {-xmndl xmnd xmnh xsp4 xsp3}
-            22.94 {-xsb2} 24.02 {-xmn1} {xrml xrsm} {xrsp}}}
+            {xbf2} 2.85 {xhf2 xhb2 xset} {xrsp xsi2} | {-xsg4 xsg5 xsg6} | {xsp3 xsp4 xmnh xmnd xmndl} {xmn2 xmn2l}
+            | {xmn3 xmn3f xmi2} {xsb2} 19.74 {xmn1 xrml xrsm}}}
     }
     tracks {
-        sml {0.45 2.59} mm {0.89 4.29} ml 2.17 xhold/held 1.76 xhold/qb 2.17 xhold/spb 3.43
-        xsense/search {1.34 1.76} xsense/searchb 2.59 xsense/t 4.29 kp {2.17 4.29}
-        mismatch {2.59 3.01} sp {3.01 3.85 0.89 2.17} sen {0.45 1.76 3.43} senb 1.76 mlrst 1.34 mlrstb 2.59
+        sml {0.45 3.43} ml 2.17 kp {4.29 1.76} mismatch 2.59 sp {3.01 4.29 1.76} sen 3.01 senb 1.76
+        mlrst 1.34 mlrstb 3.85 mm {0.89 4.29} xhold/held 1.76 xhold/qb 2.17 xhold/spb 3.43
+        xsense/search 1.34 xsense/searchb 3.43 xsense/t 3.85
     }
     reach {ml right sml right}
     columns {
-        mm xbf2#2.d senb xsg1.g-0.3 sen {17.7 0 0.45 3.43} sen {10.45 0.45 1.76} mlrstb xrkp.g-0.15 mlrst xrml.g+0.18
-        sml {xmp3.g+0.2 0.45 2.59} sp {3.9 3.01 3.85} mismatch {4.85 2.59 3.01} sp {7.5 2.17 3.85} sp {21.4 0.89 3.85}
-        xsense/search {22.95 1.34 1.76} kp {16.35 2.17 4.29}
+        mm xbf2#2.d senb 6.7 mlrst xrml.g+0.28 mlrstb xrkp.g-0.25 sen xmn3f.g+0.25
+        sp {xsp2.d 1.76 3.01 4.29} kp {15.3 1.76 4.29} sml {xmp3.g 0.45 3.43}
     }
     pins {
-        xhf1.g {0.2 2.17} xhf2.g {0.2 2.17} xclr#1.g {0.21 3.43} xclr#2.g {-0.21 3.43} xset.g {0.23 2.59}
-        xsi1.g {0.235 3.01} xsi2.g {0.205 3.01}
+        xhf1.g {0 none} xhf2.g {0 none} xhb1.g {0 none} xhb2.g {0 none} xhf2.d {0 none} xclr#2.d {0 none}
+        xclr#1.g {0.21 3.43} xclr#2.g {-0.21 3.43} xsi1.g {0 none} xsi2.g {0 none} xsi1.d {0 3.43 h} xrsp.d {0 3.01}
+        xrsp.g {0.11 1.76 -0.105 0.105} xset.g {0.25 2.59}
         xsg1.g {0 none} xsg2.g {0 none} xsg3.g {0 none} xsg4.g {0 none} xsg5.g {0 none} xsg6.g {0 none} xsg3.d {0 none} xsg6.d {0 none}
-        xmi1.g {0 none} xmi2.g {0 none} xmi1.d {0 none} xmi2.d {0 none} xmpk.g {0 3.01}
-        xmn3f.g {0 1.76} xmn3.g {0 3.01} xmn3.d {0 2.17} xmn2.g {-0.12 1.34 -0.175 0.1} xmn2.d {0 2.17}
-        xmndl.g {0 none} xmn2l.g {0 none} xmpkl.g {0 none}
-        xrkp.d {0 4.29} xrkp.g {-0.15 2.59} xmp3.d {0 4.29} xmp3.g {-0.2 2.59} xmp2.g {0.7 2.17}
-        xmpr.g {-0.2 3.43} xsp1.g {0 3.01} xsp3.g {0 3.01} xsp2.g {0 none} xsp4.g {0 none} xmnh.g {0 none}
-        xmnd.g {-0.15 1.34} xsp2.d {0 3.85} xsp3.d {0 0.89 v} xsp4.d {0 0.89 v}
-        xmp4.g {0 2.59} xsb1.g {0 none} xsb2.g {0 none} xsb1.d {0 none} xsb2.d {0 none}
-        xmp1.g {0.2 3.01} xmp1.d {0 none} xmn1.s {0 none} xmn1.g {0.21 1.76} xmn1.d {0 none} xrml.d {0 2.17}
-        xrml.g {0.2 1.34} xrsm.g {0 none} xrsp.g {0.25 1.34} xrsm.d {0 0.45 h} xrsp.d {0 3.85}
+        xsp1.g {0 none} xsp2.g {0 none} xsp3.g {0 none} xsp4.g {0 none} xsp2.d {0 4.29} xsp3.d {0 1.76 v} xmnh.g {0 1.76}
+        xmnd.d {0 none} xmpr.d {0 none} xmp2.d {0 none} xmnd.g {0.15 1.34} xmn2.g {0.17 1.34 -0.145 0.175} xmndl.g {0 none} xmn2l.g {0 none}
+        xmp3.s {0 none} xmp4k.d {0 none} xmp4.g {0 none} xmp4k.g {0 3.43} xrkp.g {-0.25 3.85} xmpr.g {0 3.01}
+        xmi1.g {0 none} xmi2.g {0 none} xmi1.d {0 none} xmi2.d {0 none} xmn3f.g {0 3.01}
+        xsb1.g {0 none} xsb2.g {0 none} xsb1.d {0 none} xsb2.d {0 none}
+        xmp1.d {0 none} xmn1.s {0 none} xmn1.g {0 none} xmp1.g {-0.25 2.59}
+        xrml.g {0.2 1.34} xrsm.g {0 none} xrsm.d {0 0.45 h}
     }
     well 3.60
     wmax 0.6
     wires {
-        # search NOR gates as bars, each with one pad, and the NOR output down to the search track
+        # hold stage gates and straps
+        bar xhold/qb xhf1.g xhf2.g {{2.17 0.2}}
+        bar sp xsi1.g xsi2.g {{3.01 -0.2}}
+        bar xhold/held xhb1.g xhb2.g {{1.76 0}}
+        path xhold/held 0.21 [px xhf1.d] [py xhf1.d] [px xhf2.d] [py xhf2.d]
+        path xhold/qb 0.16 [px xclr#1.d] 3.85 [px xclr#2.d] 3.85 [px xclr#2.d] [py xclr#2.d]
+
+        # search NOR gates as bars, and the NOR output down to the search track
         bar senb xsg1.g xsg4.g {{1.76 -0.2}}
-        bar sp xsg2.g xsg5.g {{2.17 0}} 2.75
-        bar mismatch xsg3.g xsg6.g {{3.01 0 -0.145 0.145}}
+        bar sp xsg2.g xsg5.g {{3.01 0}}
+        bar mismatch xsg3.g xsg6.g {{2.59 0 -0.105 0.105}}
         path xsense/search 0.21 [px xsg3.d] [py xsg3.d] [px xsg3.d] 3.7 [px xsg6.d] 3.7 [px xsg6.d] [py xsg6.d]
         via xsense/search [px xsg6.d] 1.34 v
 
-        # latch inverter with KP on a bar and MISMATCH on the drain strap
-        bar kp xmi1.g xmi2.g {{2.17 0.2}}
-        path mismatch 0.21 [px xmi1.d] [py xmi1.d] [px xmi2.d] [py xmi2.d]
-        via mismatch [px xmi2.d] 3.01 v
-
-        # node d, with the SP2 and SP4 gates as its riser and short Metal1 out to MPR, MP2 and the sinks
+        # SP NOR gates, and node d with the SP2 and SP4 gates as its riser
+        bar mismatch xsp1.g xsp3.g {{2.59 0 -0.105 0.105}}
         bar xsense/d xsp2.g xsp4.g
-        set x [expr {[px xsp2.g] - 0.11}]
-        foreach y {3.85 1.30} to {xmpr.d xmnd.d} {
-            pc xsense/d $x $y
-            path xsense/d 0.16 [px $to] [py $to] [px $to] $y $x $y
-        }
-        path xsense/d 0.16 [px xmpr.d] [py xmpr.d] [px xmp2.d] [py xmp2.d]
+        set x [expr {[px xsp4.g] + 0.11}]
+        pc xsense/d $x 1.32
+        path xsense/d 0.16 $x 1.32 [px xmnd.d] 1.32 [px xmnd.d] [py xmnd.d]
+        set x [expr {[px xsp2.g] + 0.11}]
+        pc xsense/d $x 3.75
+        path xsense/d 0.16 $x 3.75 [px xmpr.d] 3.75 [px xmpr.d] [py xmpr.d] [px xmp2.d] [py xmp2.d]
 
-        # MNH's gate reaches SP at the NOR drains
-        path sp 0.16 [px xsp3.d] [py xsp3.d] [px xsp3.d] 1.80
-        set gate [px xmnh.g]
-        poly [expr {$gate - 0.065}] [expr {[py xmnh.g] + 0.245}] [expr {$gate + 0.065}] 1.80 sp
-        pc sp $gate 1.80
-        path sp 0.16 $gate 1.80 [px xsp3.d] 1.80
+        # tail of the mismatch side, and the tail gates on one pad
+        path xsense/tk 0.16 [px xmp3.s] [py xmp3.s] [px xmp4k.d] [py xmp4k.d]
+        poly [px xmp4k.g] 3.365 [expr {[px xmp4.g] + 0.065}] 3.495 xsense/searchb
+        poly [expr {[px xmp4.g] - 0.065}] 3.365 [expr {[px xmp4.g] + 0.065}] 3.99 xsense/searchb
 
-        # search inverter gates on a bar, and its output strap
-        bar xsense/search xsb1.g xsb2.g {{1.76 -0.175}}
-        path xsense/searchb 0.21 [px xsb1.d] [py xsb1.d] [px xsb1.d] 3.2 [px xsb2.d] 3.2 [px xsb2.d] [py xsb2.d]
-        via xsense/searchb [px xsb2.d] 2.59 v
+        # latch inverter with KP on a bar and MISMATCH on the drain strap
+        bar kp xmi1.g xmi2.g {{1.76 -0.125 -0.105 0.105}}
+        path mismatch 0.21 [px xmi1.d] [py xmi1.d] [px xmi1.d] 3.6 [px xmi2.d] 3.6 [px xmi2.d] [py xmi2.d]
+        via mismatch [px xmi2.d] 2.59 v
 
-        # long-channel gates tied to the rails over the other row's long device
-        foreach {device net rail at} [list xmndl vdd $::pitch [expr {[px xmndl.g] - 1.6}] xmn2l vdd $::pitch [px xmn2l.g] xmpkl vss 0.0 [px xmndl.s]] {
-            lassign [pin $device.g] - y - - model w
-            set edge [expr {$y + ($rail > 0 ? 1 : -1) * ($w / 2.0 + 0.05)}]
-            set mid [expr {$rail > 0 ? 1.34 : 3.43}]
-            poly [expr {$at - 0.15}] $edge [expr {$at + 0.15}] $mid $net
-            pc $net $at $mid
-            path $net 0.21 $at $mid $at $rail
-        }
+        # search inverter, and the charge NMOS gate joined to it below the search pad
+        bar xsense/search xsb1.g xsb2.g {{1.34 0.2}} 2.0
+        path xsense/searchb 0.21 [px xsb1.d] [py xsb1.d] [px xsb2.d] [py xsb2.d]
+        via xsense/searchb [px xsb2.d] 3.43 v
+        poly [px xsb2.g] 1.265 [expr {[px xmn1.g] + 0.065}] 1.395 xsense/search
+        poly [expr {[px xmn1.g] - 0.065}] 1.24 [expr {[px xmn1.g] + 0.065}] 1.395 xsense/search
+        path xsense/x 0.21 [px xmp1.d] [py xmp1.d] [px xmp1.d] 2.9 [px xmn1.s] 2.9 [px xmn1.s] [py xmn1.s]
 
-        # MN1 reaches ML through RML's contact, and RSM's gate joins RML's pad
-        path ml 0.16 [px xmn1.d] [py xmn1.d] [px xrml.d] [py xrml.d]
+        # long-channel gates joined under the NMOS row, and tied to VDD in the gap beside the tails
+        foreach device {xmndl xmn2l} {poly [expr {[px $device.g] - 0.065}] 0.30 [expr {[px $device.g] + 0.065}] 0.70 vdd}
+        poly [expr {[px xmndl.g] - 0.065}] 0.30 [expr {[px xmn2l.g] + 0.065}] 0.43 vdd
+        set at [expr {[px xmn2l.s] - 0.08}]
+        poly [expr {[px xmn2l.g] + 0.19}] 1.015 [expr {[px xmn2l.g] + 0.49}] 1.65 vdd
+        pc vdd $at 1.50
+        path vdd 0.21 $at 1.50 $at $::pitch
+
+        # RSM's gate joins RML's pad by one poly bar
         set gate [px xrsm.g]
         poly [expr {$gate - 0.065}] [expr {[py xrsm.g] + 0.15}] [expr {$gate + 0.065}] 1.34 mlrst
         poly [expr {[px xrml.g] + 0.2}] 1.19 [expr {$gate + 0.065}] 1.49 mlrst
-
-        # x from the charge PMOS down to the charge NMOS
-        path xsense/x 0.21 [px xmp1.d] [py xmp1.d] [px xmn1.s] [py xmn1.s]
     }
 }
 
@@ -701,7 +700,7 @@ proc build {} {
             label_net [string toupper $port] $port $sense
         }
     }
-    foreach net {kp sp mismatch xsense/search xhold/held xhold/qb} {label_net [string map {/ _} $net] $net $sense}
+    foreach net {kp sp mismatch xsense/search xsense/d xhold/held xhold/qb} {label_net [string map {/ _} $net] $net $sense}
     for {set bit 0} {$bit < 4} {incr bit} {
         foreach net {q qb} {label_net xb${bit}_$net $net $cell [expr {$left + $bit * $width}]}
     }
