@@ -205,14 +205,19 @@ proc place {region devices} {
     for {set k 0} {$k < $count} {incr k} {
 
         # start every row's part of the segment at the same x, clear of all rows
+        set begin 0.0
         if {$k > 0} {
-            set start [tcl::mathfunc::max {*}[lmap one [dict values $last] {expr {$one eq "" ? 0.3 : $one + 0.51}}]]
-            set x [dict map {r row} $x {set start}]
+            set begin [tcl::mathfunc::max {*}[lmap one [dict values $last] {expr {$one eq "" ? 0.3 : $one + 0.51}}]]
+            set x [dict map {r row} $x {set begin}]
         }
         dict for {r row} $rows {
             set y [dict get $row y]
             foreach item [lindex [dict get $segments $r] $k] {
-                if {[string is double $item]} {dict set x $r $item; continue}
+                # a number places the next chain at that x, or that far past the segment's start with a +
+                if {[string is double $item]} {
+                    dict set x $r [expr {[string index $item 0] eq "+" ? $begin + $item : $item}]
+                    continue
+                }
                 set prefer [expr {[string index [lindex $item 0] 0] eq "-"}]
                 set names [concat {*}[lmap name $item {expr {$name eq "dummy" ? "dummy" : [resolve $devices [string trimleft $name -]]}}]]
                 set at [dict get $x $r]
@@ -575,10 +580,10 @@ set sense_table {
     rows {
         p {y 4.29 land up items {
             {xbf1} {xhf1 xhb1 xclr} {xsi1} | {-xsg1 xsg2 xsg3} | {xsp1 xsp2} {-xmpr} {dummy xmp2} {xmp3 dummy} {xmp4k xmp4}
-            | 16.62 {xrkp xmi1} {xsb1} {-xmp1}}}
+            | +0.48 {xrkp xmi1} {xsb1} {-xmp1}}}
         n {y 0.89 land down items {
             {xbf2} 2.85 {xhf2 xhb2 xset} {xrsp xsi2} | {-xsg4 xsg5 xsg6} | {xsp3 xsp4 xmnh xmnd xmndl} {xmn2 xmn2l}
-            | {xmn3 xmn3f xmi2} {xsb2} 19.74 {xmn1 xrml xrsm}}}
+            | {xmn3 xmn3f xmi2} {xsb2} +3.60 {xmn1 xrml xrsm}}}
     }
     tracks {
         sml {0.45 3.43} ml 2.17 kp {4.29 1.76} mismatch 2.59 sp {3.01 4.29 1.76} sen 3.01 senb 1.76
