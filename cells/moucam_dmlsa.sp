@@ -13,8 +13,8 @@ XSB1 searchb search VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1
 XSB2 searchb search VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum: half the PMOS
 
 * ML charge path
-XMP1 x MISMATCH VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.38u  $ as wide as MN1: never limits the charge
-XMN1 ML search x VSS sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.38u pd=1.88u  $ 0.9 um outruns SML through one switch and halves the far-bit race margin
+XMP1 x MISMATCH VDD VDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.171p ps=2.48u pd=0.38u  $ as wide as MN1: never limits the charge
+XMN1 ML search x VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.306p ps=0.38u pd=2.48u  $ 0.9 um: ML reaches the match trip 0.5 ns sooner at sf, 1.0 V, 85 C on the extracted core; the 1.2 um MISMATCH inverter keeps the far-bit race
 
 * sensing pair, PMOS only on ML and SML, each half with its own tail switch
 * The halves share no tail node, because after a match the shared node let KP drain
@@ -38,15 +38,15 @@ XMN2L n2 VDD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0285p ad=0.051p ps=0.38u pd=
 * The latch foot opens while SEN is low, so the reset pull-up on KP never fights MN3.
 XMN3 KP MISMATCH n3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.38u pd=1.28u  $ regenerates and holds; 0.3 um pair in series as strong as one minimum device
 XMN3F n3 SEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.38u  $ foot: off from SEARCH_EN falling to the end of the reset
-XMI1 MISMATCH KP VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 4x: MISMATCH rises 0.05 ns sooner in the far-bit race than with 2x
+XMI1 MISMATCH KP VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ 8x: with the 0.9 um MN1, SP peaks 80 mV lower in the far-bit race at tt, -20 C than with 4x
 XMI2 MISMATCH KP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum: keeps the trip point high
 
 * After a match KP floats near VDD with no keeper. Only off-state leakage moves it, well
 * under 1 mV/ns at ff_hot, and the long keeper's channel slowed KP in every mismatch.
 
 * match output: SP = not (MISMATCH or d)
-XSP1 p1 MISMATCH VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.38u  $ 2x for the two-high stack
-XSP2 SP d p1 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.38u pd=1.28u  $ same as XSP1 in the stack
+XSP1 p1 MISMATCH VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.38u  $ 4x: SP rises 0.25 ns sooner at sf, 1.0 V, 85 C on the extracted core
+XSP2 SP d p1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.38u pd=1.88u  $ same as XSP1 in the stack
 XSP3 SP MISMATCH VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum: parallel pull-downs of the NOR
 XSP4 SP d VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum, as XSP3
 

@@ -579,21 +579,22 @@ set cell_table {
 set sense_table {
     rows {
         p {y 4.29 land up items {
-            {xbf1} {xhf1 xhb1 xclr} {xsi1} | {-xsg1 xsg2 xsg3} | {xsp1 xsp2} {-xmpr} {dummy xmp2} {xmp3 dummy} {xmp4k xmp4}
-            | +0.48 {xrkp xmi1} {xsb1} {-xmp1}}}
+            {xbf1} {xhf1 xhb1 xclr} {xsi1} | {-xsg1 xsg2 xsg3} | {xsb1} {xsp1 xsp2} {-xmpr} {dummy xmp2 xmp4 xmp4k} {-xmp3} +7.10 {xrkp xmi1}
+            | +0.35 {-xmp1}}}
         n {y 0.89 land down items {
-            {xbf2} 2.85 {xhf2 xhb2 xset} {xrsp xsi2} | {-xsg4 xsg5 xsg6} | {xsp3 xsp4 xmnh xmnd xmndl} {xmn2 xmn2l}
-            | {xmn3 xmn3f xmi2} {xsb2} +3.60 {xmn1 xrml xrsm}}}
+            {xbf2} 2.85 {xhf2 xhb2 xset} {xrsp xsi2} | {-xsg4 xsg5 xsg6} | {xsb2} {xsp3 xsp4 xmnh xmnd xmndl xmn2l xmn2 xmn3 xmn3f xmi2}
+            | +0.35 {xmn1 xrml xrsm}}}
     }
     tracks {
-        sml {0.45 3.43} ml 2.17 kp {4.29 1.76} mismatch 2.59 sp {3.01 4.29 1.76} sen 3.01 senb 1.76
-        mlrst 1.34 mlrstb 3.85 mm {0.89 4.29} xhold/held 1.76 xhold/qb 2.17 xhold/spb 3.43
-        xsense/search 1.34 xsense/searchb 3.43 xsense/t 3.85
+        sml {0.45 3.43} ml 2.17 mismatch 2.59 sp {3.01 4.29 1.76} sen 3.01 senb 1.76
+        mlrst 1.34 mlrstb 3.85 kp {4.29 1.76 0.89} mm {0.89 4.29} xhold/held 1.76 xhold/qb 2.17 xhold/spb 3.43
+        xsense/search 1.34 xsense/searchb 3.43 xsense/x {0.89 4.29}
     }
     reach {ml right sml right}
     columns {
         mm xbf2#2.d senb 6.7 mlrst xrml.g+0.28 mlrstb xrkp.g-0.25 sen xmn3f.g+0.25
-        sp {xsp2.d 1.76 3.01 4.29} kp {15.3 1.76 4.29} sml {xmp3.g 0.45 3.43}
+        sp {xsp2.d 1.76 3.01 4.29} kp {xmn2.d-0.45 0.89 1.76 4.29} sml {xmp3.g-0.15 0.45 3.43}
+        xsense/x {xmn1.s 0.89 4.29}
     }
     pins {
         xhf1.g {0 none} xhf2.g {0 none} xhb1.g {0 none} xhb2.g {0 none} xhf2.d {0 none} xclr#2.d {0 none}
@@ -601,11 +602,11 @@ set sense_table {
         xrsp.g {0.11 1.76 -0.105 0.105} xset.g {0.25 2.59}
         xsg1.g {0 none} xsg2.g {0 none} xsg3.g {0 none} xsg4.g {0 none} xsg5.g {0 none} xsg6.g {0 none} xsg3.d {0 none} xsg6.d {0 none}
         xsp1.g {0 none} xsp2.g {0 none} xsp3.g {0 none} xsp4.g {0 none} xsp2.d {0 4.29} xsp3.d {0 1.76 v} xmnh.g {0 1.76}
-        xmnd.d {0 none} xmpr.d {0 none} xmp2.d {0 none} xmnd.g {0.15 1.34} xmn2.g {0.17 1.34 -0.145 0.175} xmndl.g {0 none} xmn2l.g {0 none}
-        xmp3.s {0 none} xmp4k.d {0 none} xmp4.g {0 none} xmp4k.g {0 3.43} xrkp.g {-0.25 3.85} xmpr.g {0 3.01}
+        xmnd.d {0 none} xmpr.d {0 none} xmp2.d {0 none} xmnd.g {0.15 1.34} xmn2.g {-0.17 1.34 -0.175 0.145} xmn2.d {0 0.89 h} xmn3.d {0 0.89 h} xmndl.g {0 none} xmn2l.g {0 none}
+        xmp4.g {0 3.43} xmp4k.g {0 none} xrkp.g {-0.25 3.85} xmpr.g {0 3.01}
         xmi1.g {0 none} xmi2.g {0 none} xmi1.d {0 none} xmi2.d {0 none} xmn3f.g {0 3.01}
         xsb1.g {0 none} xsb2.g {0 none} xsb1.d {0 none} xsb2.d {0 none}
-        xmp1.d {0 none} xmn1.s {0 none} xmn1.g {0 none} xmp1.g {-0.25 2.59}
+        xmn1.g {0 none} xmp1.g {0 none}
         xrml.g {0.2 1.34} xrsm.g {0 none} xrsm.d {0 0.45 h}
     }
     well 3.60
@@ -635,13 +636,14 @@ set sense_table {
         pc xsense/d $x 3.75
         path xsense/d 0.16 $x 3.75 [px xmpr.d] 3.75 [px xmpr.d] [py xmpr.d] [px xmp2.d] [py xmp2.d]
 
-        # tail of the mismatch side, and the tail gates on one pad
-        path xsense/tk 0.16 [px xmp3.s] [py xmp3.s] [px xmp4k.d] [py xmp4k.d]
-        poly [px xmp4k.g] 3.365 [expr {[px xmp4.g] + 0.065}] 3.495 xsense/searchb
-        poly [expr {[px xmp4.g] - 0.065}] 3.365 [expr {[px xmp4.g] + 0.065}] 3.99 xsense/searchb
+        # the tail gates on one pad, and the mismatch side's tail across the break before MP3
+        path xsense/tk 0.16 [px xmp4k.d] [py xmp4k.d] [px xmp3.s] [py xmp3.s]
+        poly [px xmp4.g] 3.365 [expr {[px xmp4k.g] + 0.065}] 3.495 xsense/searchb
+        poly [expr {[px xmp4k.g] - 0.065}] 3.365 [expr {[px xmp4k.g] + 0.065}] 3.99 xsense/searchb
 
-        # latch inverter with KP on a bar and MISMATCH on the drain strap
-        bar kp xmi1.g xmi2.g {{1.76 -0.125 -0.105 0.105}}
+        # latch inverter with KP on a bar, its second PMOS finger joined above the row, and MISMATCH on the drain strap
+        bar kp xmi1.g xmi2.g {{1.76 -0.125 -0.105 0.105}} 3.55
+        poly [expr {[px xmi1#1.g] - 0.065}] 4.66 [expr {[px xmi1#2.g] + 0.065}] 4.79 kp
         path mismatch 0.21 [px xmi1.d] [py xmi1.d] [px xmi1.d] 3.6 [px xmi2.d] 3.6 [px xmi2.d] [py xmi2.d]
         via mismatch [px xmi2.d] 2.59 v
 
@@ -649,17 +651,29 @@ set sense_table {
         bar xsense/search xsb1.g xsb2.g {{1.34 0.2}} 2.0
         path xsense/searchb 0.21 [px xsb1.d] [py xsb1.d] [px xsb2.d] [py xsb2.d]
         via xsense/searchb [px xsb2.d] 3.43 v
-        poly [px xsb2.g] 1.265 [expr {[px xmn1.g] + 0.065}] 1.395 xsense/search
-        poly [expr {[px xmn1.g] - 0.065}] 1.24 [expr {[px xmn1.g] + 0.065}] 1.395 xsense/search
-        path xsense/x 0.21 [px xmp1.d] [py xmp1.d] [px xmp1.d] 2.9 [px xmn1.s] 2.9 [px xmn1.s] [py xmn1.s]
+
+        # the two fingers of each charge device joined by poly: MP1's pad sits between its gates, and MN1's
+        # left of its first ML contact, since the contacts of its 0.45 um fingers leave no room above the row
+        foreach {device net y} {xmn1 xsense/search 1.34 xmp1 mismatch 2.59} {
+            set g1 [px $device#1.g]
+            set g2 [px $device#2.g]
+            lassign [pin $device#1.g] - gy - - - w
+            set edge [expr {$gy + ($y > $gy ? 1 : -1) * ($w / 2.0 + 0.05)}]
+            foreach g [list $g1 $g2] {poly [expr {$g - 0.065}] $edge [expr {$g + 0.065}] $y $net}
+            set x [expr {$device eq "xmn1" ? [px xmn1#1.d] - 0.46 : ($g1 + $g2) / 2.0}]
+            set half [expr {$device eq "xmn1" ? 0.065 : 0.15}]
+            poly [expr {min($x, $g1) - 0.065}] [expr {$y - $half}] [expr {$g2 + 0.065}] [expr {$y + $half}] $net
+            pad $net $x $y
+        }
 
         # long-channel gates joined under the NMOS row, and tied to VDD in the gap beside the tails
         foreach device {xmndl xmn2l} {poly [expr {[px $device.g] - 0.065}] 0.30 [expr {[px $device.g] + 0.065}] 0.70 vdd}
         poly [expr {[px xmndl.g] - 0.065}] 0.30 [expr {[px xmn2l.g] + 0.065}] 0.43 vdd
-        set at [expr {[px xmn2l.s] - 0.08}]
-        poly [expr {[px xmn2l.g] + 0.19}] 1.015 [expr {[px xmn2l.g] + 0.49}] 1.65 vdd
-        pc vdd $at 1.50
-        path vdd 0.21 $at 1.50 $at $::pitch
+        set at [expr {([px xmp3.d] + [px xrkp.d]) / 2.0}]
+        poly [expr {[px xmn2l.g] + 0.19}] 1.015 [expr {[px xmn2l.g] + 0.49}] 2.15 vdd
+        poly [expr {[px xmn2l.g] + 0.19}] 1.85 $at 2.15 vdd
+        pc vdd $at 2.0
+        path vdd 0.21 $at 2.0 $at $::pitch
 
         # RSM's gate joins RML's pad by one poly bar
         set gate [px xrsm.g]
