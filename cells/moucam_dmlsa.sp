@@ -22,7 +22,7 @@ XMN1 ML search x VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.306p ps=0.38u pd
 XMP4 t searchb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ switch, not a current source: a starved tail steers current to the lower of ML and SML
 XMP4K tk searchb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 0.3 um leaves MP3 only 1.16x the KP sink at fs_cold
 XMP2 d ML t VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ match side: 2x, so that the d sink can be 4x its first-cut current and d falls fast
-XMP3 KP SML tk VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ mismatch side: 1.55x the KP sink with SML at 0 V at fs_cold
+XMP3 KP SML tk VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u  $ mismatch side: 1.5x wider with the 1.5x KP sink, which holds the ratio against the sink and lets KP fall sooner
 
 * match side load
 * Each sink is a small switch on SEARCH in series with a long device whose gate sits on VDD,
@@ -34,7 +34,7 @@ XMNH d SP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0
 
 * mismatch side load and latch
 XMN2 KP search n2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.38u  $ minimum switch
-XMN2L n2 VDD VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.0285p ad=0.051p ps=0.38u pd=0.98u  $ 0.7 um beats MP3 at fs_cold and calls every match a mismatch
+XMN2L n2 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.65u as=0.0285p ad=0.051p ps=0.38u pd=0.98u  $ 0.65 um: the mismatch decision 0.12 ns sooner at sf, 1.0 V, 85 C on the drawn core than 1 um, and SP 80 mV lower in the far-bit race
 * The latch foot opens while SEN is low, so the reset pull-up on KP never fights MN3.
 XMN3 KP MISMATCH n3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.38u pd=1.28u  $ regenerates and holds; 0.3 um pair in series as strong as one minimum device
 XMN3F n3 SEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.38u  $ foot: off from SEARCH_EN falling to the end of the reset

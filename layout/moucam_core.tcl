@@ -579,11 +579,11 @@ set cell_table {
 set sense_table {
     rows {
         p {y 4.29 land up items {
-            {xbf1} {xhf1 xhb1 xclr} {xsi1} | {-xsg1 xsg2 xsg3} | {xsb1} {xsp1 xsp2} {-xmpr} {dummy xmp2 xmp4 xmp4k} {-xmp3} +7.10 {xrkp xmi1}
-            | +0.35 {-xmp1}}}
+            {xbf1} {xhf1 xhb1 xclr} {xsi1} | {-xsg1 xsg2 xsg3} | {xsb1} {xsp1 xsp2} {-xmpr} {dummy xmp2 xmp4 xmp4k}
+            | {-xmp3} +1.37 {xrkp xmi1} | +0.45 {-xmp1}}}
         n {y 0.89 land down items {
-            {xbf2} 2.85 {xhf2 xhb2 xset} {xrsp xsi2} | {-xsg4 xsg5 xsg6} | {xsb2} {xsp3 xsp4 xmnh xmnd xmndl xmn2l xmn2 xmn3 xmn3f xmi2}
-            | +0.35 {xmn1 xrml xrsm}}}
+            {xbf2} 2.85 {xhf2 xhb2 xset} {xrsp xsi2} | {-xsg4 xsg5 xsg6} | {xsb2} {xsp3 xsp4 xmnh xmnd xmndl}
+            | {xmn2l xmn2 xmn3 xmn3f xmi2} | +0.45 {xmn1 xrml xrsm}}}
     }
     tracks {
         sml {0.45 3.43} ml 2.17 mismatch 2.59 sp {3.01 4.29 1.76} sen 3.01 senb 1.76
@@ -593,7 +593,7 @@ set sense_table {
     reach {ml right sml right}
     columns {
         mm xbf2#2.d senb 6.7 mlrst xrml.g+0.28 mlrstb xrkp.g-0.25 sen xmn3f.g+0.25
-        sp {xsp2.d 1.76 3.01 4.29} kp {xmn2.d-0.45 0.89 1.76 4.29} sml {xmp3.g-0.15 0.45 3.43}
+        sp {xsp2.d 1.76 3.01 4.29} kp {xmp3.d+0.32 0.89 1.76 4.29} sml {xmp3.g-0.15 0.45 3.43}
         xsense/x {xmn1.s 0.89 4.29}
     }
     pins {
@@ -670,8 +670,8 @@ set sense_table {
         foreach device {xmndl xmn2l} {poly [expr {[px $device.g] - 0.065}] 0.30 [expr {[px $device.g] + 0.065}] 0.70 vdd}
         poly [expr {[px xmndl.g] - 0.065}] 0.30 [expr {[px xmn2l.g] + 0.065}] 0.43 vdd
         set at [expr {([px xmp3.d] + [px xrkp.d]) / 2.0}]
-        poly [expr {[px xmn2l.g] + 0.19}] 1.015 [expr {[px xmn2l.g] + 0.49}] 2.15 vdd
-        poly [expr {[px xmn2l.g] + 0.19}] 1.85 $at 2.15 vdd
+        poly [expr {[px xmn2l.d] - 0.53}] 1.015 [expr {[px xmn2l.d] - 0.23}] 2.15 vdd
+        poly [expr {[px xmn2l.d] - 0.53}] 1.85 $at 2.15 vdd
         pc vdd $at 2.0
         path vdd 0.21 $at 2.0 $at $::pitch
 
