@@ -144,6 +144,7 @@ if run_end < 69.9e-9
   echo "vk_mv = 1000"
   echo "vd_mv = 1000"
   echo "sp_peak_mv = 1000"
+  echo "sml_match_peak_mv = 1000"
   echo "sp_at_search_en_mv = 1000"
   echo "write_errors = 99"
 else
@@ -176,6 +177,7 @@ let sp_en = 0
 let vk = 1000
 let vd = 1000
 let sp_peak = 1000
+let sml_peak = 0
 let t_end = 69.9e-9
 foreach k 2 3 4 5 6
   let tk = $k*10e-9
@@ -253,6 +255,13 @@ foreach k 2 3 4 5 6
   let mismatch_max = 10
   meas tran sp_max max v(xw.xcore.sp) from=$&ten to=$&t_last
   meas tran mismatch_max max v(xw.xcore.mismatch) from=$&ten to=$&t_last
+
+* SML's peak in a full match, where every match switch is off and SML floats beside the rising ML
+  let sml_max = 10
+  meas tran sml_max max v(xw.sml) from=$&ten to=$&t_last
+  if mismatch = 0 and sml_max*1000 > sml_peak
+    let sml_peak = sml_max*1000
+  end
   if mismatch
     if sp_max > half
       let wrong = wrong + 1
@@ -337,7 +346,7 @@ foreach k 2 3 4 5 6
   if mismatch
     echo "search $k mismatch: decision $&decision_ns ns, mm $&search_ns ns, ml $&ml_dec V, sml $&sml_dec V, sp peak $&sp_max V, mm end $&mm_last V, residual $&resid_ua uA, edges $&edges"
   else
-    echo "search $k match: decision $&decision_ns ns, mm $&search_ns ns, ml $&ml_dec V, sml $&sml_dec V, mismatch peak $&mismatch_max V, mm end $&mm_last V, residual $&resid_ua uA, edges $&edges"
+    echo "search $k match: decision $&decision_ns ns, mm $&search_ns ns, ml $&ml_dec V, sml $&sml_dec V, mismatch peak $&mismatch_max V, sml peak $&sml_max V, mm end $&mm_last V, residual $&resid_ua uA, edges $&edges"
   end
 end
 
@@ -348,6 +357,7 @@ echo "extra_edges = $&extra"
 echo "vk_mv = $&vk"
 echo "vd_mv = $&vd"
 echo "sp_peak_mv = $&sp_peak"
+echo "sml_match_peak_mv = $&sml_peak"
 echo "sp_at_search_en_mv = $&sp_en"
 echo "write_errors = $&write_errors"
 end
