@@ -34,7 +34,7 @@ XMNH d SP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0
 
 * mismatch side load and latch
 XMN2 KP search n2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0285p ps=0.98u pd=0.38u  $ minimum switch
-XMN2L n2 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.65u as=0.0285p ad=0.051p ps=0.38u pd=0.98u  $ 0.65 um: the mismatch decision 0.12 ns sooner at sf, 1.0 V, 85 C on the drawn core than 1 um, and SP 80 mV lower in the far-bit race
+XMN2L n2 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.45u as=0.0285p ad=0.051p ps=0.38u pd=0.98u  $ 0.45 um: KP falls soon enough to win the far-bit race over the cold mismatch samples; MP3 is still about 1.2x this sink at fs_cold
 * The latch foot opens while SEN is low, so the reset pull-up on KP never fights MN3.
 XMN3 KP MISMATCH n3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.38u pd=1.28u  $ regenerates and holds; 0.3 um pair in series as strong as one minimum device
 XMN3F n3 SEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.38u  $ foot: off from SEARCH_EN falling to the end of the reset
@@ -45,8 +45,8 @@ XMI2 MISMATCH KP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.9
 * under 1 mV/ns at ff_hot, and the long keeper's channel slowed KP in every mismatch.
 
 * match output: SP = not (MISMATCH or d)
-XSP1 p1 MISMATCH VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.38u  $ 4x: SP rises 0.25 ns sooner at sf, 1.0 V, 85 C on the extracted core
-XSP2 SP d p1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.38u pd=1.88u  $ same as XSP1 in the stack
+XSP1 p1 MISMATCH VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.0855p ps=1.58u pd=0.38u  $ 3x: 0.6 um raised SP too soon in the far-bit race, 0.3 um left the match 0.25 ns slower at sf, 1.0 V, 85 C
+XSP2 SP d p1 VDD sg13_lv_pmos w=0.45u l=0.13u as=0.0855p ad=0.153p ps=0.38u pd=1.58u  $ same as XSP1 in the stack
 XSP3 SP MISMATCH VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum: parallel pull-downs of the NOR
 XSP4 SP d VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum, as XSP3
 

@@ -597,9 +597,9 @@ set sense_table {
         xsense/x {xmn1.s 0.89 4.29}
     }
     pins {
-        xhf1.g {0 none} xhf2.g {0 none} xhb1.g {0 none} xhb2.g {0 none} xhf2.d {0 none} xclr#2.d {0 none}
-        xclr#1.g {0.21 3.43} xclr#2.g {-0.21 3.43} xsi1.g {0 none} xsi2.g {0 none} xsi1.d {0 3.43 h} xrsp.d {0 3.01}
-        xrsp.g {0.11 1.76 -0.105 0.105} xset.g {0.25 2.59}
+        xhf1.g {0 none} xhf2.g {0 none} xhb1.g {0 none} xhb2.g {0 none} xhf2.d {0 none}
+        xclr#1.g {0.21 3.43} xclr#2.g {0 none} xclr#3.g {0 none} xsi1.g {0 none} xsi2.g {0 none} xsi1.d {0 3.43 h} xrsp.d {0 3.01}
+        xrsp.g {0.11 1.76 -0.105 0.105} xset#1.g {0.25 2.59} xset#2.g {0 none}
         xsg1.g {0 none} xsg2.g {0 none} xsg3.g {0 none} xsg4.g {0 none} xsg5.g {0 none} xsg6.g {0 none} xsg3.d {0 none} xsg6.d {0 none}
         xsp1.g {0 none} xsp2.g {0 none} xsp3.g {0 none} xsp4.g {0 none} xsp2.d {0 4.29} xsp3.d {0 1.76 v} xmnh.g {0 1.76}
         xmnd.d {0 none} xmpr.d {0 none} xmp2.d {0 none} xmnd.g {0.15 1.34} xmn2.g {-0.17 1.34 -0.175 0.145} xmn2.d {0 0.89 h} xmn3.d {0 0.89 h} xmndl.g {0 none} xmn2l.g {0 none}
@@ -617,7 +617,11 @@ set sense_table {
         bar sp xsi1.g xsi2.g {{3.01 -0.2}}
         bar xhold/held xhb1.g xhb2.g {{1.76 0}}
         path xhold/held 0.21 [px xhf1.d] [py xhf1.d] [px xhf2.d] [py xhf2.d]
-        path xhold/qb 0.16 [px xclr#1.d] 3.85 [px xclr#2.d] 3.85 [px xclr#2.d] [py xclr#2.d]
+
+        # the fingers of the clear, set and SP inverter devices joined outside their rows, each on one pad
+        poly [expr {[px xclr#1.g] - 0.065}] 4.66 [expr {[px xclr#3.g] + 0.065}] 4.79 xhold/spb
+        poly [expr {[px xset#1.g] - 0.065}] 0.46 [expr {[px xset#2.g] + 0.065}] 0.59 mismatch
+        poly [expr {[px xsi2#1.g] - 0.065}] 0.46 [expr {[px xsi2#2.g] + 0.065}] 0.59 sp
 
         # search NOR gates as bars, and the NOR output down to the search track
         bar senb xsg1.g xsg4.g {{1.76 -0.2}}
