@@ -51,7 +51,7 @@ The plan was reviewed before design work, by reading and hand calculation, and a
      - After layout. An unlisted moucam_core could never get its layout key, so the rows taken on the extracted core would be judged on the schematic.
      - major
      - Once drawn, moucam_core is listed with its layout key and its children are not.
-     - not built yet (the core is not drawn); open item core-layout
+     - ``signoff/moucam.toml`` lists moucam_core with its layout, so the macro, core, energy, startup, margin and d-load testbenches simulate the extracted core
    * - 9
      - The model answers inputs it cannot answer (between table rows, unknown corner names, out-of-range words).
      - minor
@@ -101,7 +101,7 @@ The plan was reviewed before design work, by reading and hand calculation, and a
      - Macro bench after layout, with a dead MISMATCH planted in one word. The .ic on the MM latch and on cells 0 to 3 is dropped with a warning, and the first search can pass on the operating point.
      - major
      - The layout labels the storage nodes of cells 0 to 3 and the MM latch node, and every bench that sets a start state by .ic measures each such node at the first time point and fails on a missing node or a wrong value.
-     - macro and energy benches (start-state check); the layout labels are not built yet (open item core-layout)
+     - macro and energy benches (start-state check on the labelled nodes xb0_q to xb3_qb, xhold_held and xhold_qb of the extracted core)
    * - 19
      - Energy bench with a pattern written by 16 cycles. It overruns its time, and the first search pays for restoring the bitlines left low by the last write.
      - major
@@ -117,3 +117,28 @@ The plan was reviewed before design work, by reading and hand calculation, and a
      - minor
      - The module-level search() reads a fixed default table, and write() belongs to a Macro instance with a table of its own.
      - not built yet (the model); open item model
+   * - 22
+     - Full match at ss_cold on the drawn core. SML floats at 0 V beside a rising ML, and two Metal2 lines at minimum space would lift it 150 to 250 mV, near the mismatch side's trip, so the word could latch MISMATCH.
+     - blocker
+     - ML and SML run 1.72 um apart in the cell with RWL between them, held low through every search, in place of the planned VSS track. ``make extract`` prints the ML-to-SML coupling (0.044 fF a bit), ``moucam_word`` carries it for bits 4 to 15, and the core testbench prints SML's peak in the full match (sml_match_peak_mv).
+     - core testbench on the extracted core (row core_function, figure sml_match_peak_mv)
+   * - 23
+     - The match path sets the search time and was never budgeted; it is slowest hot, where no corner of the search-time row ran, and each fF of wire on node d moved it by about 0.3 ns.
+     - blocker
+     - The search-time rows run at both temperature ends of every corner, the match path has a budget in the DMLSA sizing note, node d stays on local Metal1 and poly with its extracted load printed by ``make extract``, and the d-load testbench prints the change for 1 fF added on d.
+     - rows search_time and search_time_stretch at ten points, and dmlsa_d_load; core testbench on the extracted core
+   * - 24
+     - A sample at ss, 85 C with a 2.89 ns search time counts as wrong, because the SEARCH_EN driver crosses half VDD about 0.2 ns after 3.0 ns and MM has not moved by the 6.0 ns point.
+     - minor
+     - None to the check point, which stays at 6.0 ns as margin for the encoder's setup.
+     - row mismatch_decisions as it stands
+   * - 25
+     - One Metal2 track a net does not fit the word pitch.
+     - major
+     - Nets whose spans do not overlap share a track, the array's lines run on Metal3, and the layout script fails when a track lies outside the pitch or two nets' pieces or Metal3 columns come too close.
+     - ``make layout``, and the drc check of ``signoff/moucam_core.toml``
+   * - 26
+     - Planted circuit faults never reach the extracted core, because the copy keeps the clean GDS.
+     - major
+     - The layout script takes every W and L from the cell netlists, and each fault entry rebuilds the layout with ``make layout`` and names the check that it must fail: the d sink's long device drawn at 5 um fails core_function, and a via left out of the latch inverter's strap fails lvs.
+     - faults check of ``signoff/moucam_core.toml``
