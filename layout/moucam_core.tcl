@@ -575,7 +575,11 @@ set cell_table {
     }
 }
 
-# The sense amplifier, its reset and the hold stage have PMOS above NMOS.
+# The sense amplifier, its reset and the hold stage have PMOS above NMOS. From the left come the hold
+# stage, the search NOR, the search inverter, the SP NOR with node d's devices and the d sink, and MP2
+# with both tails; then a segment of MP3 with every KP device and the latch inverter, and last the charge
+# devices and the line clears next to bit 0. Each segment starts both rows at one x, so a longer sink
+# moves the later segments without breaking the drawing.
 set sense_table {
     rows {
         p {y 4.29 land up items {

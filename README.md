@@ -11,11 +11,14 @@ The array uses self-disable sensing. Each 13T cell closes a switch between the m
  D, WE, PRE_N ──► 16 x moucam_wrdrv ──► BL/BLB[15:0]
  RBL[15:0] ──► 16 x moucam_rdsense ──► Q[15:0]
 
+ MLRST, SEARCH_EN ──► moucam_ctrl (once, at the array edge) ──► SEN, SENB, MLRSTB to every word
+
  word w (x 16), on WL[w] and RWL[w]:
-   MLRST, SEARCH_EN ──► moucam_mlreset ──► SEN ──► moucam_dmlsa ◄── ML/SML ── 16 x moucam_cell
-                                                   │ MISMATCH, SP
-                                                   ▼
-                                             moucam_mmbuf ──► MM[w]
+   MLRST, MLRSTB, SENB ──► moucam_mlreset ──► clears ML, SML, SP; sets KP
+   SEN, SENB ──► moucam_dmlsa ◄── ML/SML ── 16 x moucam_cell
+                     │ MISMATCH, SP
+                     ▼
+               moucam_mmbuf ──► MM[w]
 
  CLK, RST_N, EN, MM[15:0] ──► moucam_encoder ──► ADDR[3:0], HIT, MULTI_HIT
 ```
@@ -24,7 +27,8 @@ The array uses self-disable sensing. Each 13T cell closes a switch between the m
 |---|---|---|
 | moucam_cell | `cells/moucam_cell.sp` | 6T core, transmission-gate XOR on node G driving the ML-to-SML switch, two-transistor read stack on RBL |
 | moucam_dmlsa | `cells/moucam_dmlsa.sp` | charges ML, senses ML against SML, latches MISMATCH or raises SP, then chokes its own charge path |
-| moucam_mlreset | `cells/moucam_mlreset.sp` | clears ML, SML and SP and sets KP while MLRST is high, and gates SEARCH_EN into SEN |
+| moucam_ctrl | `cells/moucam_ctrl.sp` | makes SEN, SENB and MLRSTB once for all sixteen words: SEN is SEARCH_EN held low while MLRST is high |
+| moucam_mlreset | `cells/moucam_mlreset.sp` | clears ML and SML and sets KP while MLRST is high, and clears SP while SENB is high |
 | moucam_mmbuf | `cells/moucam_mmbuf.sp` | holds the word's result through the reset and drives MM into the encoder |
 | moucam_sldrv | `cells/moucam_sldrv.sp` | search-line drivers for one column |
 | moucam_wrdrv | `cells/moucam_wrdrv.sp` | bitline precharge and write driver for one column |
@@ -45,12 +49,14 @@ make
 
 | Command | What it does |
 |---|---|
-| `make test` | unit tests, the whole `signoff run signoff/moucam.toml`, and the open list (this is what CI runs) |
+| `make test` | unit tests, `make signoff` (both configurations, the drawn core included) and the open list (this is what CI runs) |
 | `make sim CORNER=ss TEMP=-20 VDD=1.0` | writes, reads back and searches the whole transistor-level macro at one process, temperature and supply |
 | `make mc VDD=1.0` | fixed-seed mismatch runs of the sense amplifier (core) and cell write benches |
 | `make layout` | draws the core (sense amplifier, reset, hold stage and bits 0 to 3) in Magic from the kit's transistor generators, into `build/layout/` |
 | `make extract` | extracts the drawn core and the cell alone, capacitance only, and prints their wire loads |
 | `make picture` | redraws `doc/moucam_core.png` from the drawn core |
+| `make crossings` | runs the cell_write, periph, core and startup testbenches once at the supply and temperature crossings outside the corners (about 20 minutes on 2 cores, not part of CI) |
+| `make signoff` | draws the core, then runs `signoff run` on `signoff/moucam.toml` and `signoff/moucam_core.toml` |
 
 ## Results
 

@@ -14,16 +14,20 @@ Three changes were made to the first sized cut, and the rest of the DMLSA is as 
 
 The split tail is a change to the published technique, whose pair shares one tail device (MP4). The datasheet must list it with its reason, the residual current after a match.
 
+The table gives the sizes of the drawn core, attempt 10 below. Where the schematic sizing of attempt 6 differs, its size is given in brackets; the section "On the drawn core" says why each changed.
+
 | Device | Size (um) | Why |
 |---|---|---|
-| MP1, MN1 | 0.6/0.13 | ML reaches the trip levels within the budget; a 0.9 um MN1 makes ML outrun SML through one match switch and halves the far-bit race margin |
+| MP1, MN1 | 0.9/0.13, two fingers each (0.6) | on the drawn core ML reaches the match trip about 0.5 ns sooner at sf, 1.0 V, 85 C than with 0.6 um; the far-bit race this costs is won back on the mismatch side |
 | XMP4, XMP4K (tails) | 0.6/0.13 each | switches, not current sources; a 0.3 um KP-side tail leaves MP3 only 1.16 times the KP sink at fs_cold |
 | MP2 | 0.6/0.13 | twice the first cut, so that the d sink can carry four times the current at the same trip level |
-| MP3 | 0.3/0.13 | 1.55 times the KP sink with SML at 0 V at fs_cold; a 0.45/0.26 um device, for less offset, raised V_K and lost the race in 5 of 9 samples at ss_cold |
-| KP sink | 0.15/0.13 switch on SEARCH, then 0.15/1 on VDD | condition 1; 0.15/0.7 beats MP3 at fs_cold and calls every match a mismatch |
+| MP3 | 0.45/0.13 (0.3) | widened with the KP sink, so that their ratio stays near its old value while KP falls sooner |
+| KP sink | 0.15/0.13 switch on SEARCH, then 0.15/0.45 on VDD (0.15/1) | KP falls soon enough to win the far-bit race over the cold mismatch samples; MP3 is 1.21 times this sink at fs_cold with SML at 0 V (condition 1) |
 | d sink | 0.15/0.13 switch on SEARCH, then 0.15/1.2 on VDD | sets V_D with MP2 |
-| MISMATCH inverter | 0.6 PMOS, 0.15 NMOS | MISMATCH rises 0.05 ns sooner in the far-bit race than with a 0.3 um PMOS |
+| MISMATCH inverter | 1.2 PMOS in two fingers, 0.15 NMOS (0.6 PMOS) | with the 0.9 um MN1, SP peaks about 80 mV lower in the far-bit race at tt, -20 C than with 0.6 um |
+| SP pull-up stack | 0.45/0.13 each (0.3) | 0.6 um raised SP too soon in the far-bit race over the samples, and 0.3 um left the match 0.25 ns slower at sf, 1.0 V, 85 C |
 | MN3 and its foot | 0.3/0.13 each, foot gated by SEN | as in the first cut |
+| Hold stage: SP inverter NMOS, set and clear devices, output NMOS | 0.9, 0.9, 1.8 and 1.6 um (0.45, 0.45, 0.9 and 0.8) | the hold stage takes 0.4 to 0.55 ns of the search time and lies outside the race, so speed there costs no margin |
 
 The reset devices on MLRST were cut to minimum width (ML, SML and SP clears, 0.15 um each), and the search control's MLRSTB inverter, the MLRSTB and SEARCH_EN pull-ups of the SENB gate and the SEN pull-up stack were halved. None of those edges starts a search. The core, margin and d-load benches load MLRST with 24 fF and MLRSTB with 16 fF, as 15 more words' gates and 12.8 fF of wire.
 
