@@ -141,4 +141,4 @@ Every row of `signoff/moucam.toml` that the specification takes on the extracted
 
 ## Sign-off
 
-`signoff run signoff/moucam_core.toml` checks drc (the kit's KLayout deck on one thread), lvs (netgen), pex, lock, core_function at the five corners and the two planted faults. The layout fault `tests/faults/latch_via_left_out.patch` leaves out the via from the latch inverter's drain strap to the MISMATCH track, and LVS then finds MISMATCH split into two nets (checked by hand on a copy before the fault run). The circuit fault `tests/faults/d_sink_long_device.patch` draws the d sink's long device at 5 um; the layout is rebuilt clean, and the core testbench then settles MM late (2 errors at ss_cold in /tmp/fc/build/run/fault_s8 on the attempt 9 sizes). Antenna and density rules are not run.
+`signoff run signoff/moucam_core.toml` (build/run/s9_signoff_core_a, 2026-12-23, 336 s on 2 jobs) ended in SIGNOFF PASS: drc (the kit's KLayout deck on one thread), lvs (netgen), pex, lock, core_function with no wrong decision at the five corners, and both planted faults caught. The layout fault `tests/faults/latch_via_left_out.patch` leaves out the via from the latch inverter's drain strap to the MISMATCH track, and LVS then finds MISMATCH split into two nets. The circuit fault `tests/faults/d_sink_long_device.patch` draws the d sink's long device at 5 um; the layout is rebuilt clean from the changed netlist, and core_function then fails at four of the five corners (2 errors each, late matches). Antenna and density rules are not run.

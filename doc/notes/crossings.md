@@ -14,18 +14,18 @@ moucam has no kit resistor or capacitor, so the corners of the passives (res, ca
 
 ## Results
 
-`make crossings`, schematic, nominal models, 2026-12-23, on the design after the periphery energy cut and with the startup testbench starting from both wrong states. Run folders `build/run/crossings/CROSSING_BENCH`.
+`make crossings`, extracted core, nominal models, 2026-12-23, on the third drawing with the sizes of attempt 10 in the DMLSA sizing note (the design as committed with this note). Run folders `build/run/crossings/CROSSING_BENCH`, log `build/run/s9_crossings.log`.
 
 | Crossing | margin_mv | sl_settle_ns | periph write and read errors | read_time_ns | search_time_ns | residual_ua | wrong_decisions | extra_edges | startup errors | startup match, mismatch (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_1v00_85c | 265.7 | 0.819 | 0, 0 | 1.098 | 2.490 | 0.203 | 0 | 0 | 1 | 2.577, 2.253 |
-| ff_1v32_m20c | 433.0 | 0.296 | 0, 0 | 0.340 | 0.908 | 0.505 | 0 | 0 | 1 | 0.921, 0.795 |
-| ff_1v00_85c | 300.9 | 0.516 | 0, 0 | 0.604 | 1.918 | 0.309 | 0 | 0 | 1 | 1.934, 1.562 |
-| tt_1v00_27c | 264.0 | 0.623 | 0, 0 | 0.832 | 1.813 | 0.204 | 0 | 0 | 1 | 1.863, 1.636 |
-| tt_1v32_27c | 428.1 | 0.376 | 0, 0 | 0.429 | 1.123 | 0.384 | 0 | 0 | 1 | 1.146, 0.990 |
+| ss_1v00_85c | 265.7 | 0.819 | 0, 0 | 1.098 | 2.647 | 0.059 | 0 | 0 | 0 | 2.664, 2.366 |
+| ff_1v32_m20c | 433.0 | 0.296 | 0, 0 | 0.340 | 0.832 | 0.045 | 0 | 0 | 0 | 0.836, 0.734 |
+| ff_1v00_85c | 300.9 | 0.516 | 0, 0 | 0.604 | 1.607 | 0.112 | 0 | 0 | 0 | 1.597, 1.381 |
+| tt_1v00_27c | 264.0 | 0.623 | 0, 0 | 0.832 | 1.911 | 0.049 | 0 | 0 | 0 | 1.924, 1.684 |
+| tt_1v32_27c | 428.1 | 0.376 | 0, 0 | 0.429 | 1.090 | 0.042 | 0 | 0 | 0 | 1.089, 0.943 |
 
-Every run ran. The cell write margin here is the nominal flip level, since no samples were run. The core's search time is within the 3.0 ns limit at every crossing and meets the 2.2 ns stretch everywhere but ss_1v00_85c (2.49 ns). The core testbench made no wrong decision at ss, 1.0 V, 85 C on nominal models. Its mismatch samples there were not run.
+Every run ran and every block met its rows. The core's search time is within the 3.0 ns limit at every crossing and misses the 2.2 ns stretch at ss_1v00_85c (2.65 ns), the same point as the ss_cold row at 85 C. The core testbench made no wrong decision at ss, 1.0 V, 85 C on nominal models; the mismatch samples there belong to the mismatch row. The cell write margin is the nominal flip level, since no samples were run. The cell and periphery figures match the previous run, since those blocks did not change.
 
-The one startup error at every crossing is the SEARCH pulse in the reset that starts from a latched match (peaks of 476 to 714 mV), the same error as at the five corners. Its cause and a tried fix are in the note on the SEARCH pulse after a latched match. The latched-mismatch phase passed everywhere. The SL driver settles within its 1.0 ns budget at every crossing (0.82 ns at worst, ss_1v00_85c), and the periphery wrote and read without error, so no periphery block needed a mend or a row of its own.
+The startup testbench now passes at every crossing. The SP clear of the match-line reset is gated by SENB (see the note on the SEARCH pulse after a latched match), so in the overlap that starts from a latched match SP is held until SENB has risen and SEARCH stays low. No crossing needed a mend or a row of its own.
 
-The search time and the startup rows will be rerun here once the sense amplifier and its reset are final.
+The previous run (schematic, 2026-12-23, before the SP clear moved to SENB) counted one startup error at every crossing, the SEARCH pulse after a latched match, with peaks of 476 to 714 mV, and searched in 0.91 to 2.49 ns.

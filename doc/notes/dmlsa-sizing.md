@@ -2,7 +2,7 @@
 
 The DMLSA decides a search on two trip levels. The mismatch side trips when SML has risen far enough to cut MP3 below the KP sink, and the match side trips when ML has cut MP2 below the d sink. Both are ratios of a PMOS current to an NMOS sink, so the sf and fs corners bracket them, and ss and sf at 1.0 V have the lowest ML ceiling. This note gives the sizes, the three sizing conditions with the benches that measure them, the match path's budget, the energy recount, and the attempts that led here.
 
-Unless a row says otherwise, figures come from the schematic on nominal models, run on 2026-12-23 with `signoff sim` on the netlist committed with this note. Runs marked "lab" are copies of the named deck run by hand from `build/run/dmlsa_lab`, as the tool notes describe, with the same models and the same per-sample seeds that signoff uses.
+Unless a row says otherwise, figures up to the section "On the drawn core" come from the schematic on nominal models, run on 2026-12-23 with `signoff sim` on the netlist committed with this note. Runs marked "lab" are copies of the named deck run by hand from `build/run/dmlsa_lab`, as the tool notes describe, with the same models and the same per-sample seeds that signoff uses.
 
 ## Circuit
 
@@ -133,6 +133,7 @@ Cycle 0 writes A5C3 and cycle 1 writes 5A3C, so every write flips its cell, and 
 | extra_edges | crossings of SEARCH, SP or MISMATCH between the self-disable and the next reset |
 | vk_mv, vd_mv | SML at the far-bit mismatch decision, ML at the first match decision |
 | sp_peak_mv | SP's peak in the far-bit mismatch |
+| sml_match_peak_mv | SML's highest peak in the two judged full matches, where every match switch is off and SML floats beside the rising ML |
 | sp_at_search_en_mv | worst SP at the SEARCH_EN crossing |
 | write_errors | cells of bits 4 to 15 that did not hold the complement after cycle 0 and the word after cycle 1 |
 
@@ -180,6 +181,95 @@ Other trials on the core bench (lab, 2026-12-23), none kept:
 - A PMOS in parallel with the d sink, to make the sink track the PMOS corner. Its current falls with d, and no size gave a better trade between the race and the gap.
 - MN1 at 0.9 um (gap at sf, 85 C +14 mV, race margin halved) and the match switch MS3 at 0.6 um (race margin +0.1 ns, gap at sf, 85 C -3 mV and more SL and ML energy).
 
-## What is not met
+## On the drawn core
+
+Once every testbench simulated the extracted core, the sizes of attempt 6 missed the search time hot and lost the far-bit race over the mismatch samples. The drawn core loads the DMLSA's own nodes with wire that the schematic sizing never saw: the first extraction of the redrawn core (attempt 7, build/run/s6_core_tt) gave KP 4.45 fF, SP 4.51 fF, MISMATCH 8.04 fF, SEARCH 4.39 fF and d 1.37 fF of wire, against junctions alone on the schematic. Attempts 7 to 10 were made on the extracted core. Figures are from `signoff sim` on the extracted core unless a row says lab; lab runs are copies of a named run's deck with the extracted netlist edited by hand (a capacitor scaled or a device resized), run in build/run/lab with the same models and seeds.
+
+### Where the time went
+
+Lab copies of the extracted core at sf, 1.0 V, 85 C (attempt 7, 3.35 ns), each with one change:
+
+| Change in the copy | Match (ns) | Mismatch (ns) |
+|---|---|---|
+| none | 3.23 | 3.35 |
+| KP's wire capacitors halved | 3.18 | 2.96 |
+| SP's halved | 2.99 | 3.31 |
+| SEARCH's halved | 3.10 | 3.17 |
+| MISMATCH's cut to 30% | 3.08 | 3.06 |
+| ML's and SML's halved | 3.04 | 3.06 |
+| SP pull-up stack 0.6 um | 2.98 | 3.35 |
+| MISMATCH inverter PMOS 1.2 um | 3.23 | 3.18 |
+| search NOR PMOS 1.2 um | 3.14 | 3.23 |
+| search NOR stack reordered, SENB next to the output | 3.22 | 3.33 |
+| MN1 and MP1 0.9 um, with KP halved, SP stack 0.6 and inverter 1.2 um | 2.44 | 2.60 |
+
+KP sets the mismatch decision, and the charge path the match. Halving KP by drawing alone was not possible: gathering the KP devices into one segment took KP from 4.45 to 3.6 to 4.0 fF, since KP still needs a Metal3 jumper between its PMOS and NMOS contacts.
+
+### Attempts on the drawn core
+
+| Attempt | Change | Result |
+|---|---|---|
+| 7 | attempt 6 redrawn for the split tails | ten points: 3.35 ns with 4 late decisions at sf, 1.0 V, 85 C and 3.21 ns with 4 at ss, 1.0 V, 85 C; the cold corners met (build/run/s6_core_*). Over the mismatch samples at ss, 1.0 V, -20 C, 31 of 50 made wrong decisions (build/run/s6_core_ss_cold; stopped before the 85 C half) |
+| 8 | SP stack 0.6 um, MN1 and MP1 0.9 um, MISMATCH inverter 1.2 um, KP devices gathered (KP 3.59 fF) | 2.90 ns with 1 late decision at sf, 1.0 V, 85 C; SP peaked at 441 mV in the far-bit mismatch at fs_cold (build/run/s7_core_*) |
+| 9 | as 8, KP sink 0.15/0.65 um and MP3 0.45 um, KP devices in a segment of their own | ten points met, worst 2.86 ns (build/run/s8_core_*); over the mismatch samples 22 of 50 wrong at -20 C, where SP rose to 954 mV in the far-bit race, and 26 of 50 at 85 C, where matches came late; one cold sample gave no operating point (build/run/s8_mc) |
+| 10 | as 9, KP sink 0.15/0.45 um, SP stack 0.45 um, hold stage's SP inverter NMOS, set and clear devices and output NMOS doubled | the tables below |
+
+Lab trials on the worst samples of attempt 9 (build/run/lab), none kept alone:
+
+- The SP stack back at 0.3 um won the race in every sample tried, but the match at sf, 1.0 V, 85 C took 2.97 ns with 2 late decisions.
+- MN1 and MP1 back at 0.6 um won the race, but the match at sf, 1.0 V, 85 C took 3.23 ns.
+- A longer d sink (1.4 to 2.0 um) raised V_D by 10 to 20 mV and won the race, but slowed the match past 3.0 ns at sf, 1.0 V, 85 C, where ML's ceiling is lowest.
+- A 1.8 um MISMATCH inverter PMOS changed the race by less than 10 mV.
+- The KP sink at 0.15/0.4 um won every sample tried, but leaves MP3 only 1.14 times the sink at fs_cold; 0.45 um was kept at 1.21.
+- The hold stage's devices doubled gave 0.12 ns on the match at sf, 1.0 V, 85 C and changed nothing in the race, since SP's level, not MM, decides it.
+
+With the attempt 10 sizes, the lab copies of all 100 samples of attempt 9 made no wrong decision, with SP peaking at 492 mV in the worst cold sample and the worst hot search at 2.87 ns (build/run/lab/mc_F), both close to their limits.
+
+### Conditions on the drawn core
+
+Condition 1, lab DC decks (build/run/lab/c1): MP3 with SML at 0 V and the tail on, against the KP sink with SEARCH high, KP held at the MISMATCH inverter's trip.
+
+| Corner | fs, -20 C | fs, 85 C | ss, -20 C | ss, 85 C | sf, -20 C | tt | ff, 1.32 V, 85 C |
+|---|---|---|---|---|---|---|---|
+| Inverter trip (V) | 0.50 | 0.51 | 0.53 | 0.55 | 0.57 | 0.66 | 0.75 |
+| MP3 / KP sink | 1.21 | 1.50 | 1.60 | 1.90 | 2.07 | 1.78 | 2.15 |
+
+Condition 2 is shown by sp_peak_mv, SP's peak in the far-bit mismatch, and condition 3 by the margin testbench (rows dmlsa_gap_*), both below.
+
+### Results of attempt 10
+
+Core testbench on the extracted third drawing, nominal models (build/run/s9_core_tt, _ss_cold, _sf_cold, _fs_cold and _ff_hot). No search was decided wrong and no extra edge was counted at any point.
+
+| Corner | Temp (C) | Search time (ns) | V_K (mV) | V_D (mV) | Residual (uA) | SP peak (mV) | SML peak in the full match (mV) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V | -20 | 1.21 | 447 | 615 | 0.03 | 112 | 51 |
+| tt, 1.2 V | 85 | 1.43 | 508 | 684 | 0.06 | 48 | 57 |
+| ss, 1.0 V | -20 | 2.43 | 300 | 417 | 0.04 | 170 | 19 |
+| ss, 1.0 V | 85 | 2.65 | 350 | 481 | 0.06 | 120 | 21 |
+| ff, 1.32 V | -20 | 0.83 | 560 | 753 | 0.04 | 66 | 294 |
+| ff, 1.32 V | 85 | 1.03 | 628 | 826 | 0.12 | 37 | 285 |
+| sf, 1.0 V | -20 | 2.24 | 336 | 452 | 0.04 | 97 | 20 |
+| sf, 1.0 V | 85 | 2.69 | 394 | 523 | 0.08 | 31 | 23 |
+| fs, 1.0 V | -20 | 1.68 | 319 | 468 | 0.04 | 165 | 20 |
+| fs, 1.0 V | 85 | 1.80 | 374 | 533 | 0.07 | 107 | 23 |
+
+The search time meets 3.0 ns at all ten points, worst 2.69 ns at sf, 1.0 V, 85 C, and misses the 2.2 ns stretch at the four slow points.
+
+The mismatch row (core testbench, ss, 1.0 V, 50 samples at each end, build/run/s9_mc):
+
+| Temp (C) | Samples with a wrong decision | Search time (ns) | Worst SP peak, far-bit mismatch (mV) | V_D (mV) |
+|---|---|---|---|---|
+| -20 | 0 of 50 | 2.18 to 2.74 | 456 | 398 to 436 |
+| 85 | 1 of 50 (sample 41) | 2.39 to 3.02 | 310 | 463 to 499 |
+
+Sample 41 at 85 C decides its matches 2.60 ns after SEARCH_EN and settles MM at 3.02 ns, past the 6.0 ns point of the cycle, so each of its two judged matches counts. It is the sample named in the design review's finding 23: its ML ceiling lies closest to V_D, so ML creeps up to the match trip. The cold run is won with 44 mV of SP's 500 mV limit to spare.
+
+## What is not met on the drawn core
+
+The mismatch row misses by one sample of 100, and the two ways of winning it pull against each other. The hot match needs ML's ceiling well above V_D, and every step that lowers V_D or speeds ML (a stronger d sink, a wider MN1, a faster SP pull-up) raises SP in the cold far-bit race, which now has 44 mV to spare. The d sink's current falls as it warms, so V_D rises by about 65 mV from -20 C to 85 C at ss, while the ceiling rises less. A sink whose current holds or rises with temperature, for example a long device biased near its zero-temperature-coefficient point from a reference at the array edge, would widen the hot gap without touching the cold race, but it needs a bias line, which the core's port list does not have.
+
+Search energy is 2865 fJ a search on the extracted core (energy testbench, tt, build/run/s9_energy), against 1792 fJ. The words take 1743 fJ, the SL drivers 544 fJ, the search control and its lines 356 fJ and the encoder's clock 222 fJ. Most of the rise over the schematic is wire that toggles in every word: MISMATCH (8.4 fF, up in fifteen of sixteen words), SEARCH (4.5 fF), KP (3.8 fF), SEN (3.3 fF) and the sense amplifier's share of ML and SML (14 fF at about 0.45 V). MISMATCH alone costs about 170 fJ a search, because it reaches from the hold stage at one end of the sense amplifier to MP1 at the other.
+
+## What was not met on the schematic
 
 Condition 3 at sf, 1.0 V, 85 C (3.1 sigma) and the d-load row (0.137 to 0.181 ns/fF) are left at these figures after attempts 4 to 6. Both come from the same cause. V_D is set by a PMOS current (MP2) against an NMOS sink, and the ML ceiling by an NMOS (MN1). At sf the PMOS is fast and the NMOS slow, so V_D sits highest against the lowest ceiling, and the same trip level sits lowest at fs, where the far-bit race is tightest (0.20 ns). Every size that lowers V_D at sf, whether a stronger d sink, a wider MN1 or a narrower MP2, takes race margin at fs_cold and tt, and every step that widens the race, a stronger KP sink or a narrower KP-side tail, fails condition 1 at fs_cold. The d load falls only with more current in the d sink, which flows from SEARCH to the decision in every word. Attempt 5 doubled it and reached 0.115 ns/fF at sf, 1.0 V, 85 C, still above the target, for 86 fJ a search more in the pair and sink part (316 fJ in build/run/dmlsa_a2_energy against 230 fJ in a lab copy of the same testbench on the final netlist, both before the input-pin count), which the energy row cannot spare. A match side whose trip tracks the PMOS corner, for example sinks mirrored from a PMOS reference at the array edge, would remove the conflict but needs a bias line, which the core's fixed port list has no room for.

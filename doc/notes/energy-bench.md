@@ -65,6 +65,20 @@ A copy of the testbench that integrates each device type over the 16 words gave 
 | search-data drivers | SD inputs | 65.1 |
 | clock, enable and reset drivers | encoder inputs | 42.6 |
 
+## On the extracted core
+
+Since the core is drawn, `benches/energy.sp` simulates the extracted core in every word, and the split by device can no longer be taken there, because the extracted devices carry the extractor's names. The testbench on the extracted core prints the SL drivers, the search control with its lines, the encoder's clock and the sixteen words as a whole; `benches/energy_split.sp` keeps the full split and is run on the schematic core with `signoff sim ... energy_split --schematic`. Both are written by `scripts/write_energy_bench.py`.
+
+| Part | Extracted core (fJ per search) | Schematic core (fJ per search) |
+|---|---|---|
+| SL drivers | 543.8 | 454.9 |
+| Search control and its lines, reset devices | 356.4 | 338.5 |
+| Encoder and clock | 221.9 | 221.8 |
+| Words (ML and SML, DMLSA nodes, pair and sink, MM stages) | 1743.2 | 992.8 |
+| Total | 2865.4 (11.19 fJ/bit) | 2007.4 (7.84 fJ/bit) |
+
+The extracted column is the energy testbench on the third drawing with the sizes of attempt 10 of the DMLSA sizing note (tt, build/run/s9_energy). The schematic column is energy_split on the sizes of attempt 9 (build/run/s8_energy_split), which differ from attempt 10 in the KP sink, the SP pull-up and the hold stage. The drawn core's wires add about 750 fJ in the words and 90 fJ on the search lines. The DMLSA sizing note ("What is not met on the drawn core") lists the nodes that carry it.
+
 ## Failures met
 
 ### Unsigned channel current

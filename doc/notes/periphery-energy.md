@@ -76,6 +76,10 @@ Counted this way, the SL part is within its line and the encoder part is 80 fJ o
 
 In the encoder-only copy, the testbench's clock buffer drew 29 fJ a search and the two flag registers, clocked in every cycle, about 38 fJ. The encoder part cannot reach its line while the flags are clocked in every cycle and two of the six judged keys make them change.
 
+## On the drawn core
+
+On the extracted core the SL drivers take 543.8 fJ a search and the encoder with its clock 221.9 fJ (energy, tt, build/run/s9_energy), against 454.9 and 221.8 fJ with the schematic core (build/run/s8_energy_split). The SL drivers' rise is the drawn column wire, 1.65 fF of SL and 1.57 fF of SLB a word from `make extract` against the 0.8 fF estimated before the drawing. The periphery was not changed again in this round; the energy row's open figure and its causes are in the energy testbench note and the DMLSA sizing note.
+
 ## Failures met
 
 ### Encoder smoke testbench at ss_cold

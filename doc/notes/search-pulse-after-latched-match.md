@@ -19,3 +19,7 @@ SEARCH is a NOR of SENB, SP and MISMATCH. In a normal cycle SEARCH_EN falls at 0
 ## Fix tried
 
 A copy of the netlist cleared SP only while both MLRST and SENB are high: XRSP became two 0.6/0.13 um NMOS in series, gated by MLRST and by SENB, which needed SENB as a new port of moucam_mlreset. In a normal cycle SENB is high well before MLRST, so the clear is unchanged there. The startup testbench on that copy reported 0 errors, with SEARCH peaks of 42 mV at tt and 31 mV at ss_cold, and match times 0.01 and 0.03 ns longer (startup, tt and ss_cold, schematic, 2026-12-23, `build/run/periph_startup_fixtry_tt`, `_ss_cold`). The copy is not part of the project. The change adds 16 gates on the SENB line and moves the reset, so it belongs with the reset and control and needs their core, energy and macro runs.
+
+## Fix kept
+
+The reset now clears SP through one minimum NMOS gated by SENB alone (XRSP in `cells/moucam_mlreset.sp`, with SENB a port of moucam_mlreset). SP is then cleared whenever sensing is off: in a normal cycle from SEARCH_EN falling, and in the overlap from SENB rising, never while SENB is still low. The hold stage has taken the result before SENB rises, and MM holds through the reset. The startup testbench on the extracted core counted no error at the five corners (build/run/s8_startup) or at the five crossings (build/run/crossings, see the note on crossings). The series pair of the tried fix was not needed, since clearing SP while MLRST is low does no harm once sensing is off.

@@ -85,5 +85,5 @@ ngspice reads `xw.xb$bit.q` inside a loop as a variable called `bit.q`, so the d
 ## Limits of this testbench
 
 - Mismatch samples were not run, and the testbench has no mismatch row.
-- The testbench probes and forces KP, d, MISMATCH, SP, SEN, SEARCH (inside the DMLSA), ML, SML and the Q node of every cell by their schematic names. Once the core is drawn, each of these must be labelled in the layout. d and SEARCH are nets inside the DMLSA and would need labels in the core's top cell.
+- The testbench probes and forces KP, d, MISMATCH, SP, SEN, SEARCH, ML, SML and the Q node of every cell. The drawn core labels each of them in its top cell (d as xsense_d, SEARCH as xsense_search, the Q nodes of bits 0 to 3 as xb0_q to xb3_q), and the testbench uses those extracted names, so it runs only on the extracted core.
 - The encoder's other fifteen inputs are static, so the encoder sees no other word's MM edges.
