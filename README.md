@@ -60,49 +60,52 @@ make
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads) on nominal models unless a sample count is given, from `signoff sim` runs of the named testbench on 2026-12-22 with the DMLSA as committed (latch foot gated by SEN). The core is not drawn yet, so the rows that the specification takes on the extracted core are shown on the schematic. Rows still open are listed in `signoff/pending`.
+Every figure below comes from the sign-off run `signoff run signoff/moucam.toml -j 6 --out build/run/s9_signoff` on 2026-12-23, on the design as committed, on nominal models unless a sample count is given. "Extracted" means that each word's core (the DMLSA, its reset and hold stage and bits 0 to 3) is the netlist extracted from the drawn core, with capacitance only, and bits 4 to 15 and the periphery are schematics with the extracted wire loads; "schematic" means transistors with junction areas and estimated wires. Rows still open are listed in `signoff/pending`.
 
-| Row | Limit | Result | Testbench and corners |
-|---|---|---|---|
-| Whole macro writes, reads and searches | 0 errors | 0 errors at every corner | macro, tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| Search time, SEARCH_EN to MM at the encoder input | 3.0 ns | 2.29 ns worst (sf_cold) | core, five corners |
-| Search time, stretch | 2.2 ns | 2.29 ns at sf_cold, missed | core, five corners |
-| Search energy | 7 fJ/bit/search | 7.87 fJ/bit/search, open | energy, tt |
-| Residual current 2 ns after the decision | 2 uA a word | 0.49 uA (ff_hot) | core, five corners |
-| Self-disable holds (no extra edge) | 0 edges | 0 at every corner | core, five corners |
-| Start-up with the latch set wrong | 0 errors | 0 at every corner | startup, five corners |
-| Wrong decisions over mismatch samples | 0 | 0 of 50 at -20 C, 3 of 50 late at 85 C, open | core, ss, 1.0 V, 50 samples at each end |
-| Cell write margin, mean less 4 sigma | 100 mV | 152 mV (ss_cold), 117 mV (sf_cold) | cell_write, 50 samples at each corner |
-| Read bitline after 3 us of searches | 1.19 V | 1.320 V (ff_hot) | rbl_idle, ff_hot |
-| Read-sense current after 3 us of searches | 1 uA | 0.015 uA (ff_hot) | rbl_idle, ff_hot |
-| Model against the core | 10% | not built | |
-| Priority encoder bench, reset test and flow | 0 failures, no negative slack | not built | |
+| Row | Limit | Result | Netlist | Testbench and points |
+|---|---|---|---|---|
+| Whole macro writes, reads and searches | 0 errors | 0 errors at every corner | extracted | macro, tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Search time, SEARCH_EN to MM at the encoder input | 3.0 ns | 2.69 ns worst (sf, 1.0 V, 85 C) | extracted | core, five corners at -20 C and 85 C |
+| Search time, stretch | 2.2 ns | missed at the four 1.0 V points of ss and sf (2.24 to 2.69 ns) | extracted | core, ten points |
+| Search energy | 7 fJ/bit/search | 11.19 fJ/bit/search (2865 fJ a search), open | extracted | energy, tt |
+| Residual current 2 ns after the decision | 2 uA a word | 0.12 uA (ff_hot) | extracted | core, five corners |
+| Self-disable holds (no extra edge) | 0 edges | 0 at every corner | extracted | core, five corners |
+| Start-up with the latch set wrong | 0 errors | 0 at every corner | extracted | startup, five corners |
+| Wrong decisions over mismatch samples | 0 | 0 of 50 at -20 C; 1 of 50 at 85 C (sample 41, two late matches), open | extracted | core, ss, 1.0 V, 50 samples at each end |
+| Cell write margin, mean less 4 sigma | 100 mV | 152 mV (ss_cold), 117 mV (sf_cold) | schematic | cell_write, 50 samples at each corner |
+| Read bitline after 3 us of searches | 1.19 V | 1.320 V (ff_hot) | extracted | rbl_idle, ff_hot |
+| Read-sense current after 3 us of searches | 1 uA | 0.015 uA (ff_hot) | extracted | rbl_idle, ff_hot |
+| DMLSA match trip below the ML ceiling (project rows) | above 0 mV, goal 4 sigma | 11.4 to 24.3 mV; 1.9 sigma at sf, 1.0 V, 85 C, open | extracted | dmlsa_margin, ss and sf at 1.0 V, -20 C and 85 C, 50 samples each |
+| Match time per fF on node d (project row) | 0.1 ns/fF | 0.131 to 0.167 ns/fF, open | extracted | dmlsa_dload, ss and sf at 1.0 V, -20 C and 85 C |
+| Model against the core | 10% | not built | | |
+| Priority encoder bench, reset test and flow | 0 failures, no negative slack | not built | | |
+| Drawn core: DRC, LVS, core_function and faults | clean, matched, 0 errors | SIGNOFF PASS | extracted | `signoff run signoff/moucam_core.toml` (build/run/s9_signoff_core_a), five corners |
 
-The core testbench at each corner (search time from SEARCH_EN to MM at the encoder input, worst of a full match, a far single-bit mismatch and a near one, each following a search with the opposite result):
+The core testbench at the ten points (search time from SEARCH_EN to MM at the encoder input, worst of a full match, a far single-bit mismatch and a near one, each following a search with the opposite result; runs build/run/s9_core_CORNER, which the sign-off run repeated):
 
-| Corner | Search time (ns) | V_K on SML (mV) | V_D on ML (mV) | Residual (uA) | SP peak, far-bit mismatch (mV) | Wrong decisions |
+| Corner | Temp (C) | Search time (ns) | V_K on SML (mV) | V_D on ML (mV) | Residual (uA) | SP peak, far-bit mismatch (mV) |
 |---|---|---|---|---|---|---|
-| tt | 1.31 | 502 | 649 | 0.32 | 38 | 0 |
-| ss_cold | 2.14 | 302 | 412 | 0.15 | 28 | 0 |
-| ff_hot | 1.38 | 687 | 854 | 0.49 | 65 | 0 |
-| sf_cold | 2.29 | 351 | 454 | 0.29 | 35 | 0 |
-| fs_cold | 1.47 | 325 | 461 | 0.15 | 27 | 0 |
+| tt, 1.2 V | -20, 85 | 1.21, 1.43 | 447, 508 | 615, 684 | 0.03, 0.06 | 112, 48 |
+| ss, 1.0 V | -20, 85 | 2.43, 2.65 | 300, 350 | 417, 481 | 0.04, 0.06 | 170, 120 |
+| ff, 1.32 V | -20, 85 | 0.83, 1.03 | 560, 628 | 753, 826 | 0.04, 0.12 | 66, 37 |
+| sf, 1.0 V | -20, 85 | 2.24, 2.69 | 336, 394 | 452, 523 | 0.04, 0.08 | 97, 31 |
+| fs, 1.0 V | -20, 85 | 1.68, 1.80 | 319, 374 | 468, 533 | 0.04, 0.07 | 165, 107 |
 
-The cell write margin figures are means of 221.1 mV (sigma 17.2 mV) at ss_cold and 186.3 mV (sigma 17.3 mV) at sf_cold.
+The cell write margin figures are means of 221.1 mV (sigma 17.2 mV) at ss_cold and 186.3 mV (sigma 17.3 mV) at sf_cold. `make crossings` at the five supply and temperature crossings found no failure (see the note on crossings).
 
 ## Run times
 
-A whole `make test` on a clean clone (2026-12-22, 8 cores) ended in SIGNOFF OPEN, with the spec check taking 1516 s. It reproduced every figure above, and the open items are exactly those in `signoff/pending`.
+The sign-off run of `signoff/moucam.toml` above took 41 min on 8 cores with 6 jobs (242 min of CPU), and `signoff/moucam_core.toml` 6 min with 2 jobs. The clean-clone run of `.ci/run`, which runs both and the unit tests, is timed in the closing record of each change.
 
-
-One ngspice run uses one thread. These are ngspice's analysis times from the runs above, with other runs sharing the machine.
+One ngspice run uses one thread. These are ngspice's analysis times from the sign-off run, with six runs sharing the machine.
 
 | Testbench | Corner | CPU time (s) |
 |---|---|---|
-| macro | tt | 1787 |
-| macro | ss_cold, ff_hot, sf_cold, fs_cold | 1519, 1750, 1647, 1577 |
-| energy | tt | 489 |
-| core | each corner | 36 to 42 |
+| macro | tt | 1625 |
+| macro | ss_cold, ff_hot, sf_cold, fs_cold | 1394, 1600, 1487, 1488 |
+| energy | tt | 437 |
+| startup | each corner | 100 to 131 |
+| core | each point | 31 to 52 |
 
 ## Documents
 

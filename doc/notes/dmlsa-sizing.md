@@ -264,6 +264,17 @@ The mismatch row (core testbench, ss, 1.0 V, 50 samples at each end, build/run/s
 
 Sample 41 at 85 C decides its matches 2.60 ns after SEARCH_EN and settles MM at 3.02 ns, past the 6.0 ns point of the cycle, so each of its two judged matches counts. It is the sample named in the design review's finding 23: its ML ceiling lies closest to V_D, so ML creeps up to the match trip. The cold run is won with 44 mV of SP's 500 mV limit to spare.
 
+Condition 3 and the d load on the extracted core, sign-off run of `signoff/moucam.toml` (build/run/s9_signoff, 50 samples a point for the gap):
+
+| Point | Mean gap (mV) | Sigma (mV) | Mean / sigma | Match time (ns) | With 1 fF on d (ns) | Change (ns/fF) |
+|---|---|---|---|---|---|---|
+| ss, 1.0 V, -20 C | 24.3 | 4.2 | 5.8 | 2.46 | 2.59 | 0.133 |
+| ss, 1.0 V, 85 C | 17.2 | 4.2 | 4.1 | 2.67 | 2.83 | 0.163 |
+| sf, 1.0 V, -20 C | 23.5 | 5.3 | 4.4 | 2.25 | 2.39 | 0.131 |
+| sf, 1.0 V, 85 C | 11.4 | 6.0 | 1.9 | 2.70 | 2.87 | 0.167 |
+
+Every mean gap is above 0 mV, and the goal of 4 sigma is missed at sf, 1.0 V, 85 C only. The d-load row misses 0.1 ns/fF at all four points, as on the schematic.
+
 ## What is not met on the drawn core
 
 The mismatch row misses by one sample of 100, and the two ways of winning it pull against each other. The hot match needs ML's ceiling well above V_D, and every step that lowers V_D or speeds ML (a stronger d sink, a wider MN1, a faster SP pull-up) raises SP in the cold far-bit race, which now has 44 mV to spare. The d sink's current falls as it warms, so V_D rises by about 65 mV from -20 C to 85 C at ss, while the ceiling rises less. A sink whose current holds or rises with temperature, for example a long device biased near its zero-temperature-coefficient point from a reference at the array edge, would widen the hot gap without touching the cold race, but it needs a bias line, which the core's port list does not have.

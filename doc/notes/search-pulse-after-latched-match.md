@@ -22,4 +22,4 @@ A copy of the netlist cleared SP only while both MLRST and SENB are high: XRSP b
 
 ## Fix kept
 
-The reset now clears SP through one minimum NMOS gated by SENB alone (XRSP in `cells/moucam_mlreset.sp`, with SENB a port of moucam_mlreset). SP is then cleared whenever sensing is off: in a normal cycle from SEARCH_EN falling, and in the overlap from SENB rising, never while SENB is still low. The hold stage has taken the result before SENB rises, and MM holds through the reset. The startup testbench on the extracted core counted no error at the five corners (build/run/s8_startup) or at the five crossings (build/run/crossings, see the note on crossings). The series pair of the tried fix was not needed, since clearing SP while MLRST is low does no harm once sensing is off.
+The reset now clears SP through one minimum NMOS gated by SENB alone (XRSP in `cells/moucam_mlreset.sp`, with SENB a port of moucam_mlreset). SP is then cleared whenever sensing is off: in a normal cycle from SEARCH_EN falling, and in the overlap from SENB rising, never while SENB is still low. The hold stage has taken the result before SENB rises, and MM holds through the reset. The startup testbench on the extracted core counted no error at the five corners (build/run/s9_signoff/spec/startup, SEARCH at most 17 mV in the overlaps) or at the five crossings (build/run/crossings, see the note on crossings). The series pair of the tried fix was not needed, since clearing SP while MLRST is low does no harm once sensing is off.

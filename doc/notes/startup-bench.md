@@ -68,9 +68,19 @@ Bench startup, schematic, nominal models, 2026-12-23, `--samples 0`, one corner 
 | sf_cold | 1 | yes | yes | 458.7 | 46.8 | 0.046 | 2.287 | 2.019 | 108 |
 | fs_cold | 1 | yes | yes | 504.3 | 41.0 | 0.048 | 1.484 | 1.313 | 114 |
 
-At every corner the one error is SEARCH rising in the second overlap, the one that starts from the latched match. Every other check passed, the latched-mismatch phase included. The cause and a tried fix are in the note on the SEARCH pulse after a latched match. The start-up row is missed until that is mended.
+In that first run (schematic, before the SP clear moved to SENB), at every corner the one error is SEARCH rising in the second overlap, the one that starts from the latched match. Every other check passed, the latched-mismatch phase included. The cause and a tried fix are in the note on the SEARCH pulse after a latched match. The start-up row was missed until that was mended.
 
-The CPU time is ngspice's analysis time, with two runs at a time and other work on the machine. The previous version of the testbench, with the latched mismatch only, took 76 s at tt under the same load.
+Since the core is drawn, the testbench runs on the extracted core, with the SP clear of the reset on SENB (see the note on the SEARCH pulse after a latched match). Sign-off run of `signoff/moucam.toml`, 2026-12-23, run folder `build/run/s9_signoff/spec/startup/CORNER`, six runs at a time:
+
+| Corner | errors | overlap_search_mv | overlap_word_ua | match_time_ns | mismatch_time_ns | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 13.4 | 0.077 | 1.296 | 1.124 | 123 |
+| ss_cold | 0 | 11.0 | 0.061 | 2.447 | 2.241 | 112 |
+| ff_hot | 0 | 16.9 | 0.149 | 1.031 | 0.871 | 131 |
+| sf_cold | 0 | 13.0 | 0.063 | 2.240 | 1.982 | 113 |
+| fs_cold | 0 | 10.3 | 0.066 | 1.698 | 1.506 | 100 |
+
+In the first table the CPU time is ngspice's analysis time, with two runs at a time and other work on the machine. The previous version of the testbench, with the latched mismatch only, took 76 s at tt under the same load.
 
 To show that the testbench catches the fault it was first written for, an earlier version was rerun at tt (2026-12-22) on a copy of the netlist in which the reset's SEN gate ignores MLRST, so SEN follows SEARCH_EN. It reported 3 errors: SEN and SEARCH stayed at VDD through the overlap, the word drew 113.8 uA through MN1 and the ML reset device, and ML stood at 0.24 V when the reset released. That copy is not part of the project.
 
