@@ -6,7 +6,7 @@ Cycle 0 starts up, cycle 1 is a warm-up search that is discarded, and cycles 2 t
 
 The macro sits on its own supply, VMACRO. Each switching input pin (SD0 to SD15, MLRST, SEARCH_EN, CLK, EN and RST_N) is fed from its bench driver through a 0 V source, and the pin is charged to the macro at VDD times the charge that flows into it. That is what any driver must deliver to the pin, and it holds the whole line on the pin (the MLRST line with every word's reset gates, for example). The bench drivers' own switching belongs to the bench, so their supplies (VSD, VCTL, VCLK and VIDLE) only give a second figure, `energy_with_bench_drivers_fj`. The output loads have their own supply, which is not counted.
 
-Until 2026-12-23 the figure was the sum of VMACRO and the four driver supplies. On the same netlist (energy, tt, schematic, 2026-12-23, run folders build/run/lead_energy_tt and build/run/lead_energy_pins) the old sum gave 2099.5 fJ a search and the pin count gives 2042.3 fJ, so the drivers' own switching was 57 fJ a search, most of it in the 16 search-data drivers. The testbench also prints `decision_errors`, the MM lines that disagree with the key at the end of each judged search (not part of the figure).
+Until 2026-12-23 the figure was the sum of VMACRO and the four driver supplies. On the same netlist (energy, tt, schematic, 2026-12-23, run folders build/run/pre_energy_tt and build/run/pre_energy_pins) the old sum gave 2099.5 fJ a search and the pin count gives 2042.3 fJ, so the drivers' own switching was 57 fJ a search, most of it in the 16 search-data drivers. The testbench also prints `decision_errors`, the MM lines that disagree with the key at the end of each judged search (not part of the figure).
 
 ## How the total is split
 

@@ -84,7 +84,7 @@ On the extracted core the SL drivers take 543.8 fJ a search and the encoder with
 
 ### Encoder smoke testbench at ss_cold
 
-With the clock-gated encoder, the encoder smoke testbench stopped at its operating point at ss_cold, with every node at NaN after gmin and source stepping, and 'timestep too small' on node clk (encoder_smoke, ss_cold, schematic, 2026-12-23, `build/run/periph_encsmoke_ss`). The other four corners ran with 0 errors. The failure stayed when the clock gate was replaced by a resistor and when the XOR cells were kept out of synthesis, so no one cell causes it. A copy of the same deck with `.option klu`, as the macro testbench uses, ran with 0 errors. The macro testbench, shortened to 2 ns, found its operating point at all five corners with the new encoder (copies in a scratch folder, 2026-12-23). The smoke testbench now selects KLU too, and gives 0 errors at ss_cold and tt (encoder_smoke, schematic, 2026-12-23, `build/run/lead_smoke`).
+With the clock-gated encoder, the encoder smoke testbench stopped at its operating point at ss_cold, with every node at NaN after gmin and source stepping, and 'timestep too small' on node clk (encoder_smoke, ss_cold, schematic, 2026-12-23, `build/run/periph_encsmoke_ss`). The other four corners ran with 0 errors. The failure stayed when the clock gate was replaced by a resistor and when the XOR cells were kept out of synthesis, so no one cell causes it. A copy of the same deck with `.option klu`, as the macro testbench uses, ran with 0 errors. The macro testbench, shortened to 2 ns, found its operating point at all five corners with the new encoder (copies in a scratch folder, 2026-12-23). The smoke testbench now selects KLU too, and gives 0 errors at ss_cold and tt (encoder_smoke, schematic, 2026-12-23, `build/run/pre_smoke`).
 
 The address registers are clocked through the gate, so ADDR now follows CLK later than HIT. In that KLU copy at ss_cold, clk_to_q_ps was 643 ps against 367 ps for the first encoder.
 
