@@ -95,7 +95,7 @@ The cell write margin figures are means of 221.1 mV (sigma 17.2 mV) at ss_cold a
 
 ## Run times
 
-The sign-off run of `signoff/moucam.toml` above took 41 min on 8 cores with 6 jobs (242 min of CPU), and `signoff/moucam_core.toml` 6 min with 2 jobs. A clean-clone run of `.ci/run` on 2026-12-23 (8 cores, empty HOME), which runs the unit tests and both configurations, took 1834 s (30.6 min) and ended with SIGNOFF OPEN for moucam, every open item in `signoff/pending`, and SIGNOFF PASS for moucam_core.
+The sign-off run of `signoff/moucam.toml` above took 41 min on 8 cores with 6 jobs (242 min of CPU), and `signoff/moucam_core.toml` 6 min with 2 jobs. A clean-clone run of `.ci/run` on 2026-12-23 (8 cores, empty HOME), which runs the unit tests and both configurations, took 1834 s (30.6 min, just over the specification's aim of 30 minutes) and ended with SIGNOFF OPEN for moucam, every open item in `signoff/pending`, and SIGNOFF PASS for moucam_core.
 
 One ngspice run uses one thread. These are ngspice's analysis times from the sign-off run, with six runs sharing the machine.
 

@@ -133,6 +133,7 @@ Every row of `signoff/moucam.toml` that the specification takes on the extracted
 | Metal2 spacing across the sense amplifier's edge to bit 0 | pieces ended closer than half a space to a region's edge | pieces keep 0.105 um from a region's edge |
 | Metal2 minimum area | a piece with one via was too short | every piece is at least 0.72 um long |
 | core_function judged on the schematic | listing the surrounding blocks without layouts keeps a row off the extracted core | moucam_cell, moucam_ctrl, moucam_sldrv and moucam_wrdrv are included as SPICE |
+| `make layout` failed on the landed main, so CI stopped after 8 s | the sense amplifier's netlist dropped the KP keeper (XMPK, XMPKL) and split the tail, but the script's tables still named the old devices | the tables were redrawn for the new netlist; a change of devices and its drawing land together, since the script refuses a table that names a missing device |
 | poly to diffusion spacing between MP3 and the KP-side tail | a 0.3 um gate beside a 0.6 um device's diffusion in one chain | MP3 starts a chain of its own, and a Metal1 bridge carries its tail |
 | the layout broke when the planted fault lengthened the d sink | later chains sat at fixed x in one row and moved in the other | chains after a long device start at a segment boundary, or at an offset from it with `+` |
 | Metal1 spacing at MN1's SEARCH pad | the contacts of 0.45 um fingers rise to about 1.1 um, too close to a pad on the 1.34 um track | MN1's gates join on poly to a pad left of the first ML contact |

@@ -24,8 +24,8 @@ The table gives the sizes of the drawn core, attempt 10 below. Where the schemat
 | MP3 | 0.45/0.13 (0.3) | widened with the KP sink, so that their ratio stays near its old value while KP falls sooner |
 | KP sink | 0.15/0.13 switch on SEARCH, then 0.15/0.45 on VDD (0.15/1) | KP falls soon enough to win the far-bit race over the cold mismatch samples; MP3 is 1.21 times this sink at fs_cold with SML at 0 V (condition 1) |
 | d sink | 0.15/0.13 switch on SEARCH, then 0.15/1.2 on VDD | sets V_D with MP2 |
-| MISMATCH inverter | 1.2 PMOS in two fingers, 0.15 NMOS (0.6 PMOS) | with the 0.9 um MN1, SP peaks about 80 mV lower in the far-bit race at tt, -20 C than with 0.6 um |
-| SP pull-up stack | 0.45/0.13 each (0.3) | 0.6 um raised SP too soon in the far-bit race over the samples, and 0.3 um left the match 0.25 ns slower at sf, 1.0 V, 85 C |
+| MISMATCH inverter | 1.2 PMOS in two fingers, 0.15 NMOS (0.6 PMOS) | with the 0.9 um MN1, SP peaks about 80 mV lower in the far-bit race at tt, -20 C than with a 0.6 um PMOS (lab) |
+| SP pull-up stack | 0.45/0.13 each (0.3) | 0.6 um raised SP too soon in the far-bit race over the samples, and 0.3 um left the match 0.17 ns slower than 0.45 um at sf, 1.0 V, 85 C (lab) |
 | MN3 and its foot | 0.3/0.13 each, foot gated by SEN | as in the first cut |
 | Hold stage: SP inverter NMOS, set and clear devices, output NMOS | 0.9, 0.9, 1.8 and 1.6 um (0.45, 0.45, 0.9 and 0.8) | the hold stage takes 0.4 to 0.55 ns of the search time and lies outside the race, so speed there costs no margin |
 
@@ -187,7 +187,7 @@ Once every testbench simulated the extracted core, the sizes of attempt 6 missed
 
 ### Where the time went
 
-Lab copies of the extracted core at sf, 1.0 V, 85 C (attempt 7, 3.35 ns), each with one change:
+Lab copies of the extracted core at sf, 1.0 V, 85 C (attempt 7, 3.35 ns, deck from build/run/s6_core_sf_cold), each with one change, in build/run/lab:
 
 | Change in the copy | Match (ns) | Mismatch (ns) |
 |---|---|---|
@@ -217,9 +217,9 @@ KP sets the mismatch decision, and the charge path the match. Halving KP by draw
 Lab trials on the worst samples of attempt 9 (build/run/lab), none kept alone:
 
 - The SP stack back at 0.3 um won the race in every sample tried, but the match at sf, 1.0 V, 85 C took 2.97 ns with 2 late decisions.
-- MN1 and MP1 back at 0.6 um won the race, but the match at sf, 1.0 V, 85 C took 3.23 ns.
-- A longer d sink (1.4 to 2.0 um) raised V_D by 10 to 20 mV and won the race, but slowed the match past 3.0 ns at sf, 1.0 V, 85 C, where ML's ceiling is lowest.
-- A 1.8 um MISMATCH inverter PMOS changed the race by less than 10 mV.
+- MN1 and MP1 back at 0.6 um won the race in all but one sample tried (516 mV), but the match at sf, 1.0 V, 85 C took 3.23 ns.
+- A longer d sink (1.4 to 2.0 um) raised V_D by 5 to 21 mV and lowered SP's peak, but slowed the match to 3.0 ns or more at sf, 1.0 V, 85 C and in hot samples, where ML's ceiling is lowest.
+- A 1.8 um MISMATCH inverter PMOS lowered SP's peak by 6 to 18 mV.
 - The KP sink at 0.15/0.4 um won every sample tried, but leaves MP3 only 1.14 times the sink at fs_cold; 0.45 um was kept at 1.21.
 - The hold stage's devices doubled gave 0.12 ns on the match at sf, 1.0 V, 85 C and changed nothing in the race, since SP's level, not MM, decides it.
 
