@@ -1,7 +1,6 @@
-"""Encoder function tests in Icarus"""
+"""Encoder logic testbench tests in Icarus"""
 
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -9,79 +8,95 @@ import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCH = os.path.join(ROOT, "tests", "encoder_bench.sv")
-RTL = os.path.join(ROOT, "rtl", "moucam_encoder.sv")
-GATES = os.path.join(ROOT, "build", "moucam_encoder_gates.v")
-KIT_VERILOG = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import logic_bench  # noqa: E402
+
+FAULT = os.path.join(ROOT, "tests", "faults", "encoder_priority_reversed.patch")
 
 
-def simulate(sources, extra_flags=()):
-    """Compile and run the bench; return (errors, checks, output)."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise AssertionError(f"{tool} is not installed, so the encoder cannot be simulated")
-    with tempfile.TemporaryDirectory() as scratch:
-        image = os.path.join(scratch, "bench.vvp")
-        compiled = subprocess.run(
-            ["iverilog", "-g2012", *extra_flags, "-o", image, BENCH, *sources],
-            capture_output=True, text=True, check=False,
-        )
-        if compiled.returncode != 0:
-            raise AssertionError(f"iverilog failed:\n{compiled.stderr}")
-        run = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, check=False)
-    output = run.stdout + run.stderr
-    errors = re.search(r"^encoder_bench: errors = (\d+)$", output, re.M)
-    checks = re.search(r"^encoder_bench: checks = (\d+)$", output, re.M)
-    if run.returncode != 0 or errors is None or checks is None:
-        raise AssertionError(f"the bench did not finish:\n{output}")
-    return int(errors.group(1)), int(checks.group(1)), output
+def copy_rtl(scratch, old=None, new=None):
+    """Copy the RTL into scratch, with one line changed if asked; return its path."""
+    with open(logic_bench.RTL, encoding="utf-8") as handle:
+        text = handle.read()
+    if old is not None:
+        if old not in text:
+            raise AssertionError(f"'{old}' is not in the RTL")
+        text = text.replace(old, new)
+    os.makedirs(os.path.join(scratch, "rtl"))
+    path = os.path.join(scratch, "rtl", "moucam_encoder.sv")
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write(text)
+    return path
 
 
-class EncoderFunction(unittest.TestCase):
+class EncoderLogic(unittest.TestCase):
+    def setUp(self):
+        self.scratch = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.scratch)
+
     def test_rtl(self):
-        print("\nencoder logic: simulating the RTL", file=sys.stderr)
-        errors, checks, output = simulate([RTL])
-        self.assertGreater(checks, 1000)
-        self.assertEqual(errors, 0, output)
+        print("\nencoder logic: the testbench on the RTL", file=sys.stderr)
+        counts = logic_bench.simulate("rtl", [logic_bench.RTL], self.scratch)
+        self.assertGreater(counts["checks"], 700)
+        self.assertGreater(counts["reset_checks"], 100)
+        self.assertEqual(counts["failures"], 0)
+        self.assertEqual(counts["unknown_outputs"], 0)
 
     def test_gates(self):
         # The synthesised netlist holds the kit clock gate, so this also checks its mapping.
-        print("encoder logic: simulating the synthesised netlist", file=sys.stderr)
-        self.assertTrue(os.path.exists(GATES), f"{GATES} is missing; run make encoder first")
-        pdk_root = os.environ.get("PDK_ROOT")
-        self.assertTrue(pdk_root, "PDK_ROOT is not set, so the kit cell models cannot be read")
-        models = os.path.join(pdk_root, KIT_VERILOG)
-        sources = [GATES, os.path.join(models, "sg13g2_stdcell.v"), os.path.join(models, "sg13g2_udp.v")]
-        errors, checks, output = simulate(sources, ["-gno-specify"])
-        self.assertGreater(checks, 1000)
-        self.assertEqual(errors, 0, output)
+        print("encoder logic: the testbench on the synthesised netlist", file=sys.stderr)
+        self.assertTrue(os.path.exists(logic_bench.GATES), f"{logic_bench.GATES} is missing; run make encoder first")
+        sources = [logic_bench.GATES, *logic_bench.kit_models()]
+        counts = logic_bench.simulate("gates", sources, self.scratch, flags=("-gno-specify",))
+        self.assertGreater(counts["checks"], 700)
+        self.assertEqual(counts["failures"], 0)
+        self.assertEqual(counts["unknown_outputs"], 0)
 
-    def test_catches_reversed_pair(self):
-        # give word 4 priority over words 0 to 3 in a copy of the RTL
-        print("encoder logic: simulating a copy with the priority of word 4 reversed", file=sys.stderr)
-        with open(RTL, encoding="utf-8") as handle:
-            text = handle.read()
-        original = "if (!hit_next) address_next = 4'(w);"
-        self.assertIn(original, text)
-        with tempfile.TemporaryDirectory() as scratch:
-            copy = os.path.join(scratch, "moucam_encoder.sv")
-            with open(copy, "w", encoding="utf-8") as handle:
-                handle.write(text.replace(original, "if (!hit_next || w == 4) address_next = 4'(w);"))
-            errors, _, _ = simulate([copy])
-        self.assertGreater(errors, 0)
+    def test_catches_planted_fault(self):
+        print("encoder logic: a copy with the planted priority fault", file=sys.stderr)
+        copy = copy_rtl(self.scratch)
+        with open(FAULT, encoding="utf-8") as handle:
+            patched = subprocess.run(["patch", "-p1", "-d", self.scratch], stdin=handle,
+                                     capture_output=True, text=True, check=False)
+        self.assertEqual(patched.returncode, 0, patched.stdout + patched.stderr)
+        counts = logic_bench.simulate("fault", [copy], self.scratch)
+        self.assertGreater(counts["failures"], 0)
 
     def test_catches_ignored_enable(self):
-        print("encoder logic: simulating a copy whose address gate ignores EN", file=sys.stderr)
-        with open(RTL, encoding="utf-8") as handle:
-            text = handle.read()
-        original = ".GATE (EN && address_next != ADDR)"
-        self.assertIn(original, text)
-        with tempfile.TemporaryDirectory() as scratch:
-            copy = os.path.join(scratch, "moucam_encoder.sv")
-            with open(copy, "w", encoding="utf-8") as handle:
-                handle.write(text.replace(original, ".GATE (address_next != ADDR)"))
-            errors, _, _ = simulate([copy])
-        self.assertGreater(errors, 0)
+        print("encoder logic: a copy whose address gate ignores EN", file=sys.stderr)
+        copy = copy_rtl(self.scratch, ".GATE (EN && address_next != ADDR)", ".GATE (address_next != ADDR)")
+        counts = logic_bench.simulate("enable", [copy], self.scratch)
+        self.assertGreater(counts["failures"], 0)
+
+    def test_catches_reset_left_out(self):
+        print("encoder logic: a copy whose HIT register has no reset", file=sys.stderr)
+        copy = copy_rtl(self.scratch, "            HIT       <= 1'b0;\n", "")
+        counts = logic_bench.simulate("reset", [copy], self.scratch)
+        self.assertGreater(counts["unknown_outputs"], 0)
+
+    def test_bad_vector_files_fail(self):
+        print("encoder logic: missing, empty and garbled vector files", file=sys.stderr)
+        empty = os.path.join(self.scratch, "empty.txt")
+        garbled = os.path.join(self.scratch, "garbled.txt")
+        with open(empty, "w", encoding="utf-8") as handle:
+            handle.write("// no vectors\n")
+        with open(garbled, "w", encoding="utf-8") as handle:
+            handle.write("fffe_1_0_0\nfffd_1_0_q\n")
+        for vectors in (os.path.join(self.scratch, "missing.txt"), empty, garbled):
+            with self.subTest(vectors), self.assertRaises(logic_bench.BenchError):
+                logic_bench.simulate("rtl", [logic_bench.RTL], self.scratch, vectors=vectors)
+
+    def test_incomplete_output_fails(self):
+        print("encoder logic: output with a figure missing or checking nothing", file=sys.stderr)
+        whole = "logic_bench: checks = 10\nlogic_bench: reset_checks = 4\nfailures = 0\nunknown_outputs = 0\n"
+        self.assertEqual(logic_bench.parse_output(whole)["checks"], 10)
+        for text in (whole.replace("failures = 0\n", ""), whole.replace("checks = 10", "checks = 0"),
+                     whole + "failures = 0\n", ""):
+            with self.assertRaises(logic_bench.BenchError):
+                logic_bench.parse_output(text)
 
 
 if __name__ == "__main__":
