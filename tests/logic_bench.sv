@@ -17,6 +17,7 @@ module logic_bench;
     logic [27:0] vectors [MAX_VECTORS];
     logic [31:0] state = 32'h2545_f491;
     string       path;
+    logic [8*200-1:0] text;
     string       line;
     string       rest;
     int          file;
@@ -89,14 +90,18 @@ module logic_bench;
             $fatal(1);
         end
 
-        // read one hex word a line, past the comments
-        while ($fgets(line, file)) begin
-            if (line.len() < 2 || line.substr(0, 1) == "//") continue;
-            if (count == MAX_VECTORS || $sscanf(line, "%h%s", vectors[count], rest) != 1 || $isunknown(vectors[count])) begin
-                $display("logic_bench: cannot read vector line '%s' from %s", line, path);
-                $fatal(1);
+        // read one hex word a line, past blank and comment lines
+        // Icarus 12 reads a line only into a vector, so it is copied to a string.
+        while ($fgets(text, file)) begin
+            line = string'(text);
+            if (line.len() > 1 && line.substr(0, 1) != "//") begin
+                if (count == MAX_VECTORS || $sscanf(line, "%h%s", vectors[count], rest) != 1
+                    || $isunknown(vectors[count])) begin
+                    $display("logic_bench: cannot read vector line '%s' from %s", line, path);
+                    $fatal(1);
+                end
+                count++;
             end
-            count++;
         end
         $fclose(file);
         if (count == 0) begin
