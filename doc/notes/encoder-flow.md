@@ -75,4 +75,4 @@ The flow's `make lvs` fails as installed and was not run, so the routed encoder 
 | PDN-0185 at floorplan, "insufficient width (52.92 um) to add straps on layer TopMetal2" | CORE_UTILIZATION of 30% gave a 53 um core, too narrow for the platform's TopMetal ring and straps | a fixed 75 um core (CORE_AREA) |
 | the testbench read `fffd_1_0_q` as a vector, and a line of `zzz` as one of unknowns | `$sscanf` with `%h` stops at the first bad character and takes z as a digit | the reader now requires nothing after the word and no unknown bit, and stops with an error otherwise |
 | under Debian's Icarus 12 (`/usr/bin/iverilog`) the testbench did not compile | Icarus 12 has no `continue` and reads a line with `$fgets` only into a vector | the reader has no `continue` and copies each line from a vector into a string |
-| under Icarus 12 every output of the gate netlist stays X, even in reset (failures 788, unknown_outputs 1176, /tmp run), while the RTL passes | not traced, the kit's cell models behave differently there | open, so the testbench must be run with Icarus 13 (`/usr/local/bin/iverilog`, from `/opt/sim`), which passes |
+| under Icarus 12 every output of the gate netlist stays X, even in reset (failures 788, unknown_outputs 1176, build/run/logic_icarus12), while the RTL passes | the kit's models clock each register from the delayed copies of CLK, D and RESET_B that `$setuphold` and `$recrem` make, and Icarus 12 leaves those undriven (z) under `-gno-specify`, as a one-register test showed | open, so the testbench must be run with Icarus 13 (`/usr/local/bin/iverilog`, from `/opt/sim`), which drives them |
