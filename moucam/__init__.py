@@ -1,0 +1,1 @@
+# moucam behavioural model
