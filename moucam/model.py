@@ -53,9 +53,9 @@ CAP_BIASES = (0.1, 0.3, 0.5, 0.7, 0.9)
 EDGE_COUPLINGS = ("k_en_senb", "k_mlrstb_kp")
 COUPLING_NAMES = EDGE_COUPLINGS
 
-# spread of the decision margins over mismatch samples, at 1.0 V, by temperature
-# (sigma of the gap in mV and of the match time in ns); filled from the committed table
-SPREAD_NAMES = ("sigma_gap_mv", "sigma_match_ns")
+# spread of the decision margins over mismatch samples, at 1.0 V, by temperature (sigma of the
+# condition-3 gap in mV, and of the match time as a share of its mean), from the committed table
+SPREAD_NAMES = ("sigma_gap_mv", "sigma_match_share")
 
 
 class TableError(ValueError):
@@ -231,7 +231,11 @@ def trip(table, vdd, vout):
 
 @dataclass
 class Decision:
-    """One word's search, times in seconds from SEARCH_EN at VDD/2."""
+    """One word's search, times in seconds from SEARCH_EN at VDD/2.
+
+    gap is ML 3.0 ns after SEARCH_EN less ML at the match decision (condition 3). race is the time
+    from a mismatch decision to the moment SP would have risen had MISMATCH stayed low (condition 2).
+    """
 
     match: bool
     gate: float
@@ -569,7 +573,11 @@ def evaluate(parameters, words, key, previous_mm=None, decide_one=None):
     spread = parameters.spread
     if not spread:
         raise TableError("no spread of the decision margins for the wrong-decision chance")
-    p = wrong_probability(decisions, spread["sigma_gap_mv"] * 1e-3, math.sqrt(2) * spread["sigma_match_ns"] * 1e-9)
+    # The race's spread is the match decision's over the samples, since the match side trips on the
+    # slow final approach of ML while SML still rises fast at the mismatch side's trip. It is scaled
+    # with the match decision time, because the samples were only taken at ss and sf, 1.0 V.
+    sigma_race = spread["sigma_match_share"] * decide_one(0).decision
+    p = wrong_probability(decisions, spread["sigma_gap_mv"] * 1e-3, sigma_race)
     return np.array([time, energy, p])
 
 

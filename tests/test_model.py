@@ -36,7 +36,7 @@ def constant_parameters(vdd=1.0, current=10 * MICRO, caps=None):
         curves[name] = np.full(len(model.CAP_BIASES), node_caps.get(name, 1.0) * FEMTO)
     for name in model.COUPLING_NAMES:
         curves[name] = np.zeros(1)
-    spread = {"sigma_gap_mv": 5.0, "sigma_match_ns": 0.05}
+    spread = {"sigma_gap_mv": 5.0, "sigma_match_share": 0.05}
     return model.Parameters.from_blocks(tables, curves, vdd, spread)
 
 
