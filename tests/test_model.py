@@ -351,7 +351,7 @@ class Arguments(unittest.TestCase):
             macro.write(3, 1 << 16)
 
 
-class Tables_of_macros(unittest.TestCase):
+class MacroTables(unittest.TestCase):
     def test_instances_do_not_share(self):
         print("model: each Macro has a table of its own")
         first, second = model.Macro(), model.Macro()
