@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from moucam import model
+
 # points on each voltage axis of a current table, 0 to VDD
 POINTS = 17
 
@@ -25,11 +27,6 @@ CAP_HZ = 1e8
 
 # wire of one array-wide line, 16 word rows of 4.94 um at 0.2 fF per um
 LINE_WIRE_F = 15.8e-15
-
-# search-line wire a word, from the extracted cell
-SL_WIRE_F = 1.65e-15
-
-WORDS = 16
 
 # nodes of the extracted core that the benches force, each labelled in the layout
 CORE_NODES = ("ML", "SML", "kp", "sp", "mismatch", "xsense_search", "xsense_d",
@@ -132,9 +129,9 @@ def value(share, vdd):
     return f"{share * vdd:.6g}"
 
 
-def sources(vdd, core="xc", word=""):
+def sources(vdd):
     """Forcing sources on the core's nodes, at their rest values."""
-    prefix = f"{word}{core}."
+    prefix = "xc."
     nodes = {"VSEARCH": prefix + "xsense_search", "VD": prefix + "xsense_d", "VKP": prefix + "kp",
              "VMIS": prefix + "mismatch", "VSP": prefix + "sp", "VSPB": prefix + "xhold_spb",
              "VQB": prefix + "xhold_qb", "VHELD": prefix + "xhold_held"}
@@ -352,9 +349,7 @@ def measure(env, folder, root):
 
 
 def write_parameters(tables, caps, env, stream):
-    """Print the scalar parameters as name = number and write the tables beside them."""
-    from moucam import model
-
+    """Print the scalar parameters as name = number."""
     parameters = model.Parameters.from_blocks(tables, caps, env["vdd"])
     for name, number in parameters.scalars().items():
         print(f"{name} = {number:.6g}", file=stream)

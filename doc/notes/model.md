@@ -74,7 +74,7 @@ The block testbenches take 25 to 30 s of CPU at a corner. `make model-params` ru
 
 The model testbench `model` (`python3 -m moucam.agreement`) runs the block testbenches at the corner, fits the model to them, then runs benches/core.sp on the same netlist. It drops the deck's includes of the core and of the kit's standard cells, which `$SIGNOFF_NETLIST` carries, and includes cells/moucam_word.sp from the project, as signoff does for a deck. The core testbench's full matches (searches 3 and 5, the slower taken), far-bit mismatch (search 4) and near-bit mismatch (search 6) are each compared with the model's match and single-bit mismatch, and search_time_error_pct is the worst of the three per-case errors, |model - core| / core. A per-case error is used rather than the error of the worst time, because the model's search time of a search is the latest word's, so both the match and the mismatch time must hold, and a model that swapped the two could meet the worst time alone. The testbench exits non-zero when ngspice fails, a search or figure is missing, or a search has no MM crossing.
 
-Runs build/run/model3_CORNER (extracted core, nominal models, one run each):
+Runs build/run/model_final_CORNER of `signoff sim signoff/moucam.toml model --corner CORNER --samples 0` (extracted core, nominal models, one run each; the earlier runs build/run/model3_CORNER gave the same figures):
 
 | Corner | Match, model / core (ns) | Single-bit mismatch, model / core far / core near (ns) | search_time_error_pct |
 |---|---|---|---|
@@ -90,12 +90,14 @@ The model's SENB line is 16 measured word pins (2.3 fF each), moucam_ctrl's own 
 
 ## Planted fault
 
-tests/faults/ml_charge_quarter_width.patch draws MN1 at 0.22 um, a quarter of its width. Both [[fault]] entries rebuild the layout. In a patched copy (build/fault_copy, build/fault_copy2):
+tests/faults/ml_charge_quarter_width.patch draws MN1 at 0.22 um, a quarter of its width. Both [[fault]] entries rebuild the layout. The patched copies were run by hand with `signoff sim ... --corner ss_cold --samples 0`, the core testbench in build/fault_copy/build/run/model_fault_core and the model testbench in build/fault_copy2/build/run/model_fault_ss_cold; `signoff run --only faults` was not run.
 
 | Figure | Design | Patched copy |
 |---|---|---|
 | core search_time_ns, ss_cold, -20 C and 85 C | 2.43, 2.65 | 3.25 (2 wrong decisions), 3.88 (4 wrong decisions) |
 | model_search_time_ns, ss_cold | 2.357 | 3.101 (match; single-bit mismatch 2.810) |
+
+The model's figure passes the 3.0 ns limit by only 0.10 ns, and the model still agrees with the patched core within 7.13% there (match 3.101 against 3.249 ns).
 
 ## Attempts
 
