@@ -50,8 +50,7 @@ CAP_NAMES = ("c_senb_word", "c_senb_ctrl", "c_search", "c_ml", "c_sml", "c_d", "
 CAP_BIASES = (0.1, 0.3, 0.5, 0.7, 0.9)
 
 # couplings of the edges that start a search, k_A_B being the charge drawn into B per volt on A
-EDGE_COUPLINGS = ("k_en_senb", "k_mlrstb_kp")
-COUPLING_NAMES = EDGE_COUPLINGS
+COUPLING_NAMES = ("k_en_senb", "k_mlrstb_kp")
 
 # spread of the decision margins over mismatch samples, at 1.0 V, by temperature (sigma of the
 # condition-3 gap in mV, and of the match time as a share of its mean), from the committed table
