@@ -45,6 +45,7 @@ all: encoder
 
 include rtl/encoder.mk
 include rtl/logic.mk
+include moucam/model.mk
 
 # run the unit tests, the whole sign-off and the open list
 # Each step runs even when an earlier one fails, so a CI log always shows all three.
