@@ -44,6 +44,7 @@ endif
 all: encoder
 
 include rtl/encoder.mk
+include doc/datasheet.mk
 
 # run the unit tests, the whole sign-off and the open list
 # Each step runs even when an earlier one fails, so a CI log always shows all three.

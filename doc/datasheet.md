@@ -1,0 +1,248 @@
+# moucam datasheet
+
+moucam is a 16-word by 16-bit binary content-addressable memory (CAM) macro for IHP SG13G2, built from sg13_lv devices only. You write up to sixteen 16-bit words into it, and a search compares a 16-bit key with all sixteen words at once. One clock later you get the lowest matching address, a hit flag and a multi-hit flag.
+
+It is made for the connection-filter table of an always-on wearable radio. The table holds the identifiers that the radio accepts, and every received identifier is searched against it. The radio never sleeps, so the energy of each search and the current that flows once a search has decided matter more than raw speed. moucam searches in at most 3.0 ns at 1.0 V and leaves at most 0.12 uA flowing in each word after its decision.
+
+The array uses self-disable sensing, after the paper "A Self-Disable Sensing Technique for Content-Addressable Memories" (section II). Each 13-transistor cell closes a switch between the match line ML and a second line SML when its stored bit differs from the key bit. The differential match-line sense amplifier (DMLSA) of each word charges ML, compares ML with SML, and turns its own charge path off as soon as it has decided. The changes made to the published technique are listed under "Changes to the published technique".
+
+## Block diagram
+
+```
+ SD[15:0] ──► 16 x moucam_sldrv ──► SL/SLB[15:0]
+ D, WE, PRE_N ──► 16 x moucam_wrdrv ──► BL/BLB[15:0]
+ RBL[15:0] ──► 16 x moucam_rdsense ──► Q[15:0]
+
+ MLRST, SEARCH_EN ──► moucam_ctrl (once, at the array edge) ──► SEN, SENB, MLRSTB to every word
+
+ word w (x 16), on WL[w] and RWL[w]:
+   MLRST, MLRSTB, SENB ──► moucam_mlreset ──► clears ML, SML, SP; sets KP
+   SEN, SENB ──► moucam_dmlsa ◄── ML/SML ── 16 x moucam_cell
+                     │ MISMATCH, SP
+                     ▼
+               moucam_mmbuf ──► MM[w]
+
+ CLK, RST_N, EN, MM[15:0] ──► moucam_encoder ──► ADDR[3:0], HIT, MULTI_HIT
+```
+
+| Block | Function |
+|---|---|
+| moucam_cell | 6T storage core, transmission-gate XOR driving the ML-to-SML switch, two-transistor read stack on RBL |
+| moucam_dmlsa | charges ML, senses ML against SML, latches MISMATCH or raises SP, then turns its charge path off |
+| moucam_mlreset | clears ML and SML and sets KP while MLRST is high, and clears SP while SENB is high |
+| moucam_mmbuf | holds the word's result through the reset and drives MM[w] into the encoder |
+| moucam_ctrl | makes SEN, SENB and MLRSTB once for all sixteen words |
+| moucam_sldrv, moucam_wrdrv, moucam_rdsense | search-line driver, bitline precharge and write driver, and read-bitline precharge and sense of one column |
+| moucam_encoder | priority encoder with registered ADDR, HIT and MULTI_HIT, synthesised to sg13g2_stdcell |
+
+MM[w] is high when word w mismatched. The encoder takes the lowest word whose MM is low.
+
+## Pins
+
+The macro is the subcircuit `moucam_macro` in `cells/moucam_macro.sp`, with its ports in the order CLK, RST_N, EN, MLRST, SEARCH_EN, PRE_N, WE, D0 to D15, SD0 to SD15, WL0 to WL15, RWL0 to RWL15, Q0 to Q15, ADDR0 to ADDR3, HIT, MULTI_HIT, VDD, VSS.
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | encoder clock; ADDR, HIT and MULTI_HIT are captured on its rising edge |
+| RST_N | input | asynchronous reset of the encoder registers, active low |
+| EN | input | encoder capture enable, active high |
+| MLRST | input | match-line reset, active high: clears ML and SML of every word and prepares the DMLSA for the next search |
+| SEARCH_EN | input | starts the search in every word on its rising edge; sensing stops when it falls |
+| PRE_N | input | precharge of BL, BLB and RBL, active low; keep it low in every search and idle cycle |
+| WE | input | write enable, active high |
+| D[15:0] | input | write data |
+| SD[15:0] | input | search key |
+| WL[15:0] | input | write word line of word w, active high, at most one at a time |
+| RWL[15:0] | input | read word line of word w, active high, at most one at a time |
+| Q[15:0] | output | read data, true polarity |
+| ADDR[3:0] | output | lowest matching address of the previous search, registered |
+| HIT | output | at least one word matched the previous key, registered |
+| MULTI_HIT | output | two or more words matched the previous key, registered |
+| VDD | supply | 1.0 to 1.32 V |
+| VSS | supply | ground |
+
+## Operation
+
+Every operation (write, read or search) takes one 10 ns cycle. Times are from the rising edge of CLK. The testbenches drive every input through a two-inverter driver with 80 ps source edges and load every output with an inverter and 5 fF.
+
+| Time (ns) | Event |
+|---|---|
+| 0 | CLK rises and the encoder captures the result of the last search; SD and D change |
+| 0.5 | SEARCH_EN falls |
+| 0.8 | MLRST rises; PRE_N falls if the last cycle released it |
+| 2.5 | MLRST falls; SL and SLB have settled; PRE_N rises in a write or read cycle only |
+| 3.0 | SEARCH_EN rises (search), WL[w] and WE rise (write), or RWL[w] rises (read) |
+| 6.0 | every word has decided (3.0 ns limit); WL, WE and RWL fall; Q is valid |
+| 10.0 | the next CLK edge brings the result of the search to ADDR, HIT and MULTI_HIT |
+
+These rules keep the macro correct and its energy low:
+
+- SEARCH_EN must fall before MLRST rises. If a reset overlaps SEARCH_EN, the words hold sensing off until MLRST falls and then search at once. The startup testbench covers that case.
+- SD changes only at the start of the cycle, and SL and SLB stay static between searches, so only the key bits that change draw search-line energy.
+- D changes only at 0 ns, while WL is low, which gives every write 4 ns of hold.
+- PRE_N is released only in write and read cycles. A bitline or read bitline left floating through a long run of searches drifts and draws current in the read sense.
+- MM holds its value through the reset, so an MM line only moves when its word's result changes. The result of a search appears at ADDR, HIT and MULTI_HIT after the CLK edge that starts the next cycle, and only while EN is high. ADDR is 0 when no word matches.
+
+## Electrical characteristics
+
+### Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Supply VDD | 1.0 to 1.32 V |
+| Temperature | -20 to 85 C |
+| Devices | sg13_lv_nmos and sg13_lv_pmos only |
+
+The corners of the sign-off are tt (1.2 V, 27 C), ss_cold (ss, 1.0 V, -20 C), ff_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.0 V, -20 C) and fs_cold (fs, 1.0 V, -20 C). The search-time rows are also run at 85 C at every corner, because the match decision is slowest hot. Every figure is untrimmed and on nominal models unless a sample count is given.
+
+### Characteristics
+
+"Extracted" means that every word's core (the DMLSA, its reset and hold stage and bits 0 to 3) is the netlist extracted from the drawn core with capacitance only, and bits 4 to 15 and the periphery are schematic transistors with the extracted wire loads. "Schematic" means transistors with junction areas and estimated wires. The runs are `signoff run signoff/moucam.toml --out build/run/s9_signoff` and `signoff run signoff/moucam_core.toml --out build/run/s9_signoff_core_a`, both of 2026-12-23 on the design as committed, and the `make datasheet` runs named below. A row marked unmet is on the open list (`signoff/pending`) and is given with its best figure.
+
+| Parameter | Limit | Result | Corner | Netlist | Run |
+|---|---|---|---|---|---|
+| Whole macro: write, read back, full match, single-bit mismatch at every bit, no hit | 0 errors | 0 errors at every corner | five corners | extracted | s9_signoff, macro testbench |
+| Search time, SEARCH_EN to MM at the encoder input, worst of match and single-bit mismatch | at most 3.0 ns | 2.69 ns | sf, 1.0 V, 85 C (worst of ten points) | extracted | s9_signoff, core testbench |
+| Search time, stretch | at most 2.2 ns | unmet: 2.24 to 2.69 ns at the four 1.0 V points of ss and sf | ss and sf, 1.0 V, -20 C and 85 C | extracted | s9_signoff, core testbench |
+| Search energy, macro energy per search / 256, search-line drivers included, random pattern | at most 7 fJ/bit/search | unmet: 11.19 fJ/bit/search (2865 fJ a search) | tt | extracted | s9_signoff and datasheet_energy, energy testbench |
+| Search energy, stretch | at most 3 fJ/bit/search | unmet: 11.19 fJ/bit/search | tt | extracted | s9_signoff, energy testbench |
+| Residual supply current of one word, 2 ns after its decision, worst of match and mismatch | at most 2 uA | 0.12 uA | ff_hot | extracted | s9_signoff, core testbench |
+| Self-disable holds: edges of SEARCH, SP or MISMATCH between the decision and the next reset | 0 | 0 at every corner | five corners | extracted | s9_signoff, core testbench |
+| Start-up with the sense latch set wrong, then a reset that overlaps SEARCH_EN | 0 errors | 0 at every corner | five corners | extracted | s9_signoff, startup testbench |
+| Wrong decisions on match and single-bit mismatch over 50 mismatch samples at each end | 0 | unmet: 0 of 50 samples at -20 C; 1 of 50 at 85 C (sample 41, two matches decided late) | ss, 1.0 V, -20 C and 85 C | extracted | s9_signoff, core testbench |
+| Cell write margin, mean less 4 sigma of 50 samples | at least 100 mV | 152 mV (ss), 117 mV (sf) | ss_cold, sf_cold | schematic | s9_signoff, cell_write testbench |
+| Lowest read-bitline level over 3 us of searches only | at least 1.19 V | 1.320 V | ff_hot | extracted | s9_signoff, rbl_idle testbench |
+| Read-sense supply current after 3 us of searches only | at most 1 uA | 0.015 uA | ff_hot | extracted | s9_signoff, rbl_idle testbench |
+| DMLSA match trip below the ML ceiling, mean of 50 samples (project row) | above 0 mV | 11.4 to 24.3 mV | ss and sf, 1.0 V, -20 C and 85 C | extracted | s9_signoff, dmlsa_margin testbench |
+| The same gap in sigmas of its spread (project goal) | at least 4 | unmet: 1.9 at sf, 1.0 V, 85 C; 4.1 to 5.8 at the other three points | ss and sf, 1.0 V, -20 C and 85 C | extracted | s9_signoff, dmlsa_margin testbench |
+| Change of the match time for 1 fF added on node d (project row) | at most 0.1 ns/fF | unmet: 0.131 to 0.167 ns/fF | ss and sf, 1.0 V, -20 C and 85 C | extracted | s9_signoff, dmlsa_dload testbench |
+| Drawn core: DRC, LVS, core testbench and planted faults | clean, matched, 0 errors, faults caught | SIGNOFF PASS | five corners | extracted | s9_signoff_core_a |
+
+The whole-macro row is specified on schematic transistors and was run with the extracted core in every word. The 1 of 50 samples that misses at 85 C decides both of its matches right but settles MM 3.02 ns after SEARCH_EN, past the 6.0 ns point of the cycle, so each counts as wrong. The search energy is over its limit because the drawn core's wires toggle in every word (MISMATCH, SEARCH, KP, SEN and the sense amplifier's share of ML and SML). The schematic core with the sizes of the previous sizing attempt came to 7.84 fJ/bit/search (build/run/s8_energy_split). The sign-off run of `signoff/moucam.toml` ended with SIGNOFF FAIL, because the d-load row and the gap goal had not yet been put on the open list. Every figure that failed is on it now, and the clean-clone CI run of the same day ended with SIGNOFF OPEN.
+
+### Search time against supply
+
+![Search time against supply and corner](datasheet_search_time.png)
+
+The core testbench places one word with its search-line drivers and write drivers, and loads MM with the encoder gates of its heaviest input and their wire. It writes the word and then searches a single-bit mismatch at bit 0, a full match, a mismatch at bit 15 (the farthest from the DMLSA), a full match and a mismatch at bit 0, so that every judged search follows one with the opposite result. The search time is the worst of the four judged searches, from SEARCH_EN at half VDD to MM at half VDD at the encoder input.
+
+`make datasheet` ran it at each process at 1.0, 1.2 and 1.32 V and at -20 C and 85 C on the extracted core, on 2026-12-23 (runs build/run/datasheet_core_tt, datasheet_core_ss_cold, datasheet_core_ff_hot, datasheet_core_sf_cold and datasheet_core_fs_cold). Every one of the 30 points decided every search right, with no extra edge after a decision, and left at most 0.12 uA flowing in the word (ff, 1.32 V, 85 C). The points of the five sign-off corners give the same figures as the sign-off run.
+
+| Process | Temp (C) | 1.0 V (ns) | 1.2 V (ns) | 1.32 V (ns) |
+|---|---|---|---|---|
+| tt | -20 | 1.83 | 1.21 | 1.01 |
+| tt | 85 | 2.04 | 1.43 | 1.22 |
+| ss | -20 | 2.43 | 1.48 | 1.21 |
+| ss | 85 | 2.65 | 1.73 | 1.44 |
+| ff | -20 | 1.40 | 0.97 | 0.83 |
+| ff | 85 | 1.61 | 1.19 | 1.03 |
+| sf | -20 | 2.24 | 1.41 | 1.16 |
+| sf | 85 | 2.69 | 1.78 | 1.49 |
+| fs | -20 | 1.68 | 1.11 | 0.93 |
+| fs | 85 | 1.80 | 1.27 | 1.09 |
+
+The search is slowest at the low supply and hot, where the NMOS charge path is weakest and the match trip lies closest to ML's ceiling. Above 1.0 V every point also meets the 2.2 ns stretch. If your supply can sag to 1.0 V, budget 2.7 ns from SEARCH_EN to a valid MM.
+
+### Search energy
+
+![Search energy split](datasheet_energy.png)
+
+The energy testbench sets a random pattern in the whole macro, with the extracted core in every word, keeps PRE_N low, discards one warm-up search and averages six random keys over whole 10 ns cycles at tt (1.2 V, 27 C). It counts the macro's own supply and the charge that flows into its input pins, and leaves out the switching of the testbench's own drivers (59 fJ a search more). `make datasheet` ran it on 2026-12-23 (run build/run/datasheet_energy), and it gave the sign-off figure again.
+
+| Part | Energy (fJ per search) |
+|---|---|
+| Search-line drivers and the SD pins | 544 |
+| Search control, its SEN, SENB and MLRSTB lines, and the MLRST and SEARCH_EN pins | 356 |
+| Encoder, its clock and the CLK, EN and RST_N pins | 222 |
+| 16 words: ML and SML, the DMLSA nodes, the pair and sinks, the reset devices, the hold stages | 1743 |
+| Total | 2865 (11.19 fJ/bit/search, against a limit of 1792 fJ or 7 fJ/bit/search) |
+
+Each part is VDD times the charge through the pull-ups of its devices. In the extracted core the devices carry the extractor's names, so the testbench gives the sixteen words as one part, the total less the other three. No testbench splits the words' part on the extracted core. On the schematic core the energy_split testbench gives that split, and the notes on periphery energy and DMLSA sizing give its earlier figures.
+
+### Decision waveforms
+
+![ML, SML, KP, d, SP and MISMATCH in a full match and a far-bit mismatch](datasheet_waves.png)
+
+The figure shows the word of the core testbench at ss, 1.0 V, -20 C, in the first judged full match (left) and the mismatch at bit 15 (right), from a rerun of that point with its waveforms written out (run build/run/datasheet_wave, made by `make datasheet` from build/run/datasheet_core_ss_cold). Time runs from SEARCH_EN at half VDD.
+
+In the full match, ML rises towards its ceiling while SML stays within 19 mV of VSS. Once ML passes the match trip (V_D, 417 mV), MP2 is cut off, node d falls, SP rises at 1.97 ns and turns the search off, and MM falls at the encoder input at 2.43 ns. KP sags to about 0.8 V while its sink conducts, stays above the MISMATCH inverter's trip, and returns once the search is off. In the mismatch at bit 15, SML follows ML through the one closed switch. At 300 mV on SML (V_K) KP falls through the MISMATCH inverter's trip, MISMATCH rises at 1.87 ns, holds SP down and turns the search off, and MM rises at 2.24 ns. SP peaks at 170 mV in this race, against the 500 mV at which the testbench counts a wrong decision. After either decision the charge path stays off until the next reset, so ML and SML level off below their ceiling.
+
+### Mismatch samples
+
+![Search time over the mismatch samples](datasheet_samples.png)
+
+The figure shows the search time of each of the 100 mismatch samples of the sign-off run (run build/run/s9_signoff, core testbench, ss, 1.0 V, 50 samples at -20 C and 50 at 85 C, extracted core), read from each sample's log. At -20 C every sample decided right, in 2.18 to 2.74 ns. At 85 C the search time runs from 2.39 to 3.02 ns, and sample 41 decided both of its matches right but late, with MM settling 3.02 ns after SEARCH_EN. The testbench takes every decision as final at the 6.0 ns point of the cycle, which the SEARCH_EN driver's delay puts about 2.8 ns after the SEARCH_EN crossing, so that sample counts two wrong decisions and the row is unmet. Its match trip lies closest to its ML ceiling, which is the margin that the gap rows measure (4.1 sigma of the spread at ss, 1.0 V, 85 C and 1.9 sigma at sf, 1.0 V, 85 C).
+
+## Changes to the published technique
+
+The paper "A Self-Disable Sensing Technique for Content-Addressable Memories" describes the 13T cell (section II.A), the differential NAND match path from ML to SML (section II.B) and the DMLSA with its self-disable (section II.C), in a 0.13 um process at 1 to 1.2 V (Table I). moucam keeps the match path and the self-disable and changes the following.
+
+| Change | Published | moucam | Why |
+|---|---|---|---|
+| Sizing for one threshold | sized for its own 0.13 um process | sg13_lv devices only, sized by three conditions at all five corners: no mismatch with both lines at 0 V, the far-bit race, and the match trip clearly below the ML ceiling | The kit's low-voltage devices come with a single threshold. ML is charged through an NMOS, so ML and SML top out near VDD less a threshold (about 0.45 V at ss_cold), and every DMLSA device gated from ML or SML is therefore a PMOS, with its trip level near threshold. |
+| Match-line reset | "a reset circuit (not shown)" sets ML, SML and SP low before a search (section II.C) | `moucam_mlreset` in every word clears ML and SML and sets KP high while MLRST is high, and clears SP while SENB is high; sensing (SEN) is held off while MLRST is high | Every search must start from ML = SML = 0 V with KP high, and a reset that overlaps SEARCH_EN must never make a path from VDD through the charge device into the ML clear. |
+| MISMATCH buffer into the encoder | a buffer on MISMATCH shortens the search time (section III) | `moucam_mmbuf`, a hold stage set by MISMATCH and cleared by SP, drives MM[w] into the encoder's gates and 12.8 fF of wire | MM must hold the result through the next reset until the encoder captures it, and a line that keeps its value draws no energy when the word's result repeats. |
+| Supply range | 1 to 1.2 V (Table I) | 1.0 to 1.32 V | The specification asks for the whole range. The low end sets the match-line ceiling and the search time, and the high end at 85 C sets the leakage that the residual-current row must absorb. |
+| Transmission-gate XOR in the cell | the search bit reaches the switch gate through NMOS pass devices (section II.A) | a transmission gate on each side, so the gate of the ML-to-SML switch swings from rail to rail | At ss_cold the NMOS pass gate left G at 0.56 V and SML within 5 mV of VSS while ML rose, so every single-bit mismatch looked like a match (headroom testbench, schematic). |
+| Read stack of the cell | a four-transistor decoupled read-out with its own precharge node (section II.A) | a two-transistor stack gated by RWL and Q on a read bitline precharged in the column | The XOR needs two more transistors, and the two-transistor stack keeps the cell at 13. Gating the stack by Q makes RBL fall for a stored 1, so the column's inverter sense gives true data. |
+
+The design has changed further since its first cut. Each of these changes moves away from the published circuit or from what the first cut took over from it.
+
+| Change | Why |
+|---|---|
+| SEN, SENB and MLRSTB are made once by `moucam_ctrl` at the array edge and run across the words, in place of a NOR and three inverters in every word | The per-word gates and their junctions were estimated at 100 to 150 fJ a search, for a function that every word shares. |
+| Each half of the sensing pair has its own tail switch, where the published pair shares one tail device (MP4) | With one tail node, KP drained through MP3 and MP2 into the held node d after every match, and the word drew 3.74 uA at ff, 1.32 V, 85 C. With split tails the worst word draws 0.12 uA. |
+| Each sink is a minimum switch on SEARCH in series with a long device whose gate is on VDD (0.15/0.45 um on KP, 0.15/1.2 um on the match node d) | The long devices set the two trip ratios, and keeping their large gates off SEARCH keeps that node light. |
+| The match side is a node d, fed by MP2 against its own sink, and SP is a NOR of MISMATCH and d, where the published pair charges KP and SP directly (section II.C) | d falls as soon as ML cuts MP2 off, so a match is decided at a defined level of ML, below its ceiling. |
+| The latch device MN3 has its own foot, gated by SEN | The latch opens during the reset, so the KP reset no longer fights MN3 in every mismatching word, which had cost 269 fJ a search. |
+| The reset clears SP through a device gated by SENB instead of MLRST | In a reset that overlaps SEARCH_EN after a latched match, clearing SP before SENB had risen let SEARCH pulse for about 0.15 ns, and the word drew up to 127 uA. |
+| ML and SML run 1.72 um apart in the cell with RWL between them, held low through every search, in place of the planned VSS track | In a full match SML floats beside the rising ML, and two lines at minimum space would couple enough to lift SML towards the mismatch trip. The drawn coupling is 0.044 fF a bit, and SML peaks at 19 to 57 mV in a full match (294 mV at ff, 1.32 V, against a mismatch trip of 560 mV or more). |
+
+## Layout
+
+![Drawn core](moucam_core.png)
+
+The drawn part of the macro is the core of one word, `moucam_core`: the DMLSA, its match-line reset, the hold stage and bits 0 to 3. It measures 39.79 um by 4.94 um (221.66 um²), at the word pitch set by the cell (4.32 um by 4.94 um), so words can stack into an array. `make layout` draws it in Magic from the kit's device generators, and `make picture` draws the picture above. The drawn core passes DRC and LVS, and its extracted netlist passes the core testbench at the five corners, with the two planted faults (a long device drawn short and a via left out) caught (build/run/s9_signoff_core_a, SIGNOFF PASS). The array, the column periphery, the search control and the encoder are not drawn.
+
+Note that the sensing pair is not drawn as a matched pair. MP2 and MP3 sit 2.04 um apart in mirrored orientation with their two tail switches between them, because gathering the KP devices beside MP3 shortened the mismatch decision more than the pair's placement would help. The mismatch samples hold each device's own variation but no gradient across the pair, so this remains on the open list.
+
+## Model
+
+A Python model of the macro answers a search with its timing, energy and the probability of a wrong decision, without a simulation. It takes its parameters from the block testbenches at each process, supply and temperature, and interpolates inside that grid. You can call it in one line:
+
+```
+python -c 'import moucam.model as m; print(m.search(word, vdd=1.0, corner="ss", temp=-20))'
+```
+
+`word` is the 16-bit key as an integer. With no table of your own, `search()` reads the default table, the pattern of `make sim`, in which word w holds 0xB5E6 XOR 2^w, so a key of 0xB5E7 matches word 0 alone. `Macro()` gives you a table of your own, which its `write(address, word)` changes and its `search()` reads. The result has these fields:
+
+| Field | Meaning |
+|---|---|
+| hit | True when at least one word matches |
+| address | lowest matching address, None with no hit |
+| multi_hit | True when two or more words match |
+| search_time_ns | SEARCH_EN to MM at the encoder input, worst word |
+| energy_fj | energy of the search, in fJ |
+| p_wrong | probability of a wrong decision |
+
+The model raises ValueError, naming the valid range, for an unknown process, a supply or temperature outside the ranges above, or a word or address that is not an integer in range.
+
+## Logic
+
+The priority encoder is written in SystemVerilog (`rtl/moucam_encoder.sv`) and synthesised to sg13g2_stdcell by `make`, which also writes it as SPICE for the transistor-level testbenches. `make logic` runs its self-checking testbench, a reset test in Icarus and the kit's OpenROAD flow.
+
+## How the figures were made
+
+Every figure above except the drawn core is drawn by `scripts/datasheet_plots.py` from the runs that `make datasheet` makes and from the mismatch samples of a sign-off run. The drawn core is `doc/moucam_core.png`, drawn by `make picture`. The figures in this datasheet were made on 2026-12-23 with `make datasheet JOBS=2 DATASHEET_SAMPLES_RUN=build/run/s9_signoff`, on the design as committed with them.
+
+| Figure | Testbench and points | Netlist | Run |
+|---|---|---|---|
+| `datasheet_search_time.png` | core, five processes at 1.0, 1.2 and 1.32 V, -20 C and 85 C, no samples | extracted | build/run/datasheet_core_tt, _ss_cold, _ff_hot, _sf_cold, _fs_cold |
+| `datasheet_energy.png` | energy, tt, no samples | extracted | build/run/datasheet_energy |
+| `datasheet_waves.png` | core, ss, 1.0 V, -20 C, rerun with its waveforms written out | extracted | build/run/datasheet_wave |
+| `datasheet_samples.png` | core, ss, 1.0 V, 50 samples at -20 C and 85 C | extracted | build/run/s9_signoff |
+| `moucam_core.png` | drawn core | layout | `make picture` |
+
+`make datasheet` runs the core testbench once for each corner with `signoff sim signoff/moucam.toml core --corner C --samples 0 --at vdd=1.0,1.2,1.32 --at temp=-20,85`, which sets each process's supply and temperature in place of the corner's own, then the energy testbench at tt. signoff's decks write no waveforms, so the waveform run copies the deck and the cell netlist of the ss, 1.0 V, -20 C point, adds a `wrdata` line after its transient, and runs ngspice there with the same models and settings. The waveform data stay in build/ and are never committed. The mismatch samples come from the sign-off run named by `DATASHEET_SAMPLES_RUN`, by default build/signoff/moucam, where `signoff run signoff/moucam.toml` writes. The script fails, naming the file, when a run folder, a figure line or a waveform column is missing or cannot be read.
+
+On 2 cores the 30 core runs took 26 to 32 s of ngspice analysis each and about 8 minutes in all, the energy run 425 s of analysis, the waveform run 30 s, and the whole target about 16 minutes.
