@@ -43,12 +43,12 @@ The macro is the subcircuit `moucam_macro` in `cells/moucam_macro.sp`, with its 
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | input | encoder clock; ADDR, HIT and MULTI_HIT are captured on its rising edge |
+| CLK | input | encoder clock, whose rising edge captures ADDR, HIT and MULTI_HIT |
 | RST_N | input | asynchronous reset of the encoder registers, active low |
 | EN | input | encoder capture enable, active high |
 | MLRST | input | match-line reset, active high: clears ML and SML of every word and prepares the DMLSA for the next search |
-| SEARCH_EN | input | starts the search in every word on its rising edge; sensing stops when it falls |
-| PRE_N | input | precharge of BL, BLB and RBL, active low; keep it low in every search and idle cycle |
+| SEARCH_EN | input | starts the search in every word on its rising edge, and stops sensing when it falls |
+| PRE_N | input | precharge of BL, BLB and RBL, active low, held low in every search and idle cycle |
 | WE | input | write enable, active high |
 | D[15:0] | input | write data |
 | SD[15:0] | input | search key |
@@ -63,16 +63,16 @@ The macro is the subcircuit `moucam_macro` in `cells/moucam_macro.sp`, with its 
 
 ## Operation
 
-Every operation (write, read or search) takes one 10 ns cycle. Times are from the rising edge of CLK. The testbenches drive every input through a two-inverter driver with 80 ps source edges and load every output with an inverter and 5 fF.
+Every operation (write, read or search) takes one 10 ns cycle. Times are from the rising edge of CLK. The macro testbench drives every input through a two-inverter driver with 80 ps source edges and loads every output with an inverter and 5 fF.
 
 | Time (ns) | Event |
 |---|---|
-| 0 | CLK rises and the encoder captures the result of the last search; SD and D change |
+| 0 | CLK rises and the encoder captures the result of the last search, and SD and D change |
 | 0.5 | SEARCH_EN falls |
-| 0.8 | MLRST rises; PRE_N falls if the last cycle released it |
-| 2.5 | MLRST falls; SL and SLB have settled; PRE_N rises in a write or read cycle only |
+| 0.8 | MLRST rises, and PRE_N falls if the last cycle released it |
+| 2.5 | MLRST falls and SL and SLB have settled. PRE_N rises in a write or read cycle only |
 | 3.0 | SEARCH_EN rises (search), WL[w] and WE rise (write), or RWL[w] rises (read) |
-| 6.0 | every word has decided (3.0 ns limit); WL, WE and RWL fall; Q is valid |
+| 6.0 | every word has decided (3.0 ns limit), WL, WE and RWL fall, and Q is valid |
 | 10.0 | the next CLK edge brings the result of the search to ADDR, HIT and MULTI_HIT |
 
 These rules keep the macro correct and its energy low:
@@ -109,16 +109,16 @@ The corners of the sign-off are tt (1.2 V, 27 C), ss_cold (ss, 1.0 V, -20 C), ff
 | Residual supply current of one word, 2 ns after its decision, worst of match and mismatch | at most 2 uA | 0.12 uA | ff_hot | extracted | s9_signoff, core testbench |
 | Self-disable holds: edges of SEARCH, SP or MISMATCH between the decision and the next reset | 0 | 0 at every corner | five corners | extracted | s9_signoff, core testbench |
 | Start-up with the sense latch set wrong, then a reset that overlaps SEARCH_EN | 0 errors | 0 at every corner | five corners | extracted | s9_signoff, startup testbench |
-| Wrong decisions on match and single-bit mismatch over 50 mismatch samples at each end | 0 | unmet: 0 of 50 samples at -20 C; 1 of 50 at 85 C (sample 41, two matches decided late) | ss, 1.0 V, -20 C and 85 C | extracted | s9_signoff, core testbench |
+| Wrong decisions on match and single-bit mismatch over 50 mismatch samples at each end | 0 | unmet: 0 of 50 samples at -20 C, 1 of 50 at 85 C (sample 41, two matches decided late) | ss, 1.0 V, -20 C and 85 C | extracted | s9_signoff, core testbench |
 | Cell write margin, mean less 4 sigma of 50 samples | at least 100 mV | 152 mV (ss), 117 mV (sf) | ss_cold, sf_cold | schematic | s9_signoff, cell_write testbench |
-| Lowest read-bitline level over 3 us of searches only | at least 1.19 V | 1.320 V | ff_hot | extracted | s9_signoff, rbl_idle testbench |
-| Read-sense supply current after 3 us of searches only | at most 1 uA | 0.015 uA | ff_hot | extracted | s9_signoff, rbl_idle testbench |
+| Lowest read-bitline level over 3 us of searches only | at least 1.19 V | 1.320 V | ff_hot | schematic | s9_signoff, rbl_idle testbench |
+| Read-sense supply current after 3 us of searches only | at most 1 uA | 0.015 uA | ff_hot | schematic | s9_signoff, rbl_idle testbench |
 | DMLSA match trip below the ML ceiling, mean of 50 samples (project row) | above 0 mV | 11.4 to 24.3 mV | ss and sf, 1.0 V, -20 C and 85 C | extracted | s9_signoff, dmlsa_margin testbench |
-| The same gap in sigmas of its spread (project goal) | at least 4 | unmet: 1.9 at sf, 1.0 V, 85 C; 4.1 to 5.8 at the other three points | ss and sf, 1.0 V, -20 C and 85 C | extracted | s9_signoff, dmlsa_margin testbench |
+| The same gap in sigmas of its spread (project goal) | at least 4 | unmet: 1.9 at sf, 1.0 V, 85 C, and 4.1 to 5.8 at the other three points | ss and sf, 1.0 V, -20 C and 85 C | extracted | s9_signoff, dmlsa_margin testbench |
 | Change of the match time for 1 fF added on node d (project row) | at most 0.1 ns/fF | unmet: 0.131 to 0.167 ns/fF | ss and sf, 1.0 V, -20 C and 85 C | extracted | s9_signoff, dmlsa_dload testbench |
 | Drawn core: DRC, LVS, core testbench and planted faults | clean, matched, 0 errors, faults caught | SIGNOFF PASS | five corners | extracted | s9_signoff_core_a |
 
-The whole-macro row is specified on schematic transistors and was run with the extracted core in every word. The 1 of 50 samples that misses at 85 C decides both of its matches right but settles MM 3.02 ns after SEARCH_EN, past the 6.0 ns point of the cycle, so each counts as wrong. The search energy is over its limit because the drawn core's wires toggle in every word (MISMATCH, SEARCH, KP, SEN and the sense amplifier's share of ML and SML). The schematic core with the sizes of the previous sizing attempt came to 7.84 fJ/bit/search (build/run/s8_energy_split). The sign-off run of `signoff/moucam.toml` ended with SIGNOFF FAIL, because the d-load row and the gap goal had not yet been put on the open list. Every figure that failed is on it now, and the clean-clone CI run of the same day ended with SIGNOFF OPEN.
+The whole-macro row is specified on schematic transistors and was run with the extracted core in every word. The rbl_idle testbench holds one column of sixteen schematic cells, with the match lines held by testbench devices in place of a DMLSA. The 1 of 50 samples that misses at 85 C decides both of its matches right but settles MM 3.02 ns after SEARCH_EN, past the 6.0 ns point of the cycle, so each counts as wrong. The search energy is over its limit because the drawn core's wires toggle in every word (MISMATCH, SEARCH, KP, SEN and the sense amplifier's share of ML and SML). The schematic core with the sizes of the previous sizing attempt came to 7.84 fJ/bit/search (build/run/s8_energy_split). The sign-off run of `signoff/moucam.toml` ended with SIGNOFF FAIL, because the d-load row and the gap goal had not yet been put on the open list. Every figure that failed is on it now, and the clean-clone CI run of the same day ended with SIGNOFF OPEN.
 
 ### Search time against supply
 
@@ -180,7 +180,7 @@ The paper "A Self-Disable Sensing Technique for Content-Addressable Memories" de
 | Change | Published | moucam | Why |
 |---|---|---|---|
 | Sizing for one threshold | sized for its own 0.13 um process | sg13_lv devices only, sized by three conditions at all five corners: no mismatch with both lines at 0 V, the far-bit race, and the match trip clearly below the ML ceiling | The kit's low-voltage devices come with a single threshold. ML is charged through an NMOS, so ML and SML top out near VDD less a threshold (about 0.45 V at ss_cold), and every DMLSA device gated from ML or SML is therefore a PMOS, with its trip level near threshold. |
-| Match-line reset | "a reset circuit (not shown)" sets ML, SML and SP low before a search (section II.C) | `moucam_mlreset` in every word clears ML and SML and sets KP high while MLRST is high, and clears SP while SENB is high; sensing (SEN) is held off while MLRST is high | Every search must start from ML = SML = 0 V with KP high, and a reset that overlaps SEARCH_EN must never make a path from VDD through the charge device into the ML clear. |
+| Match-line reset | "a reset circuit (not shown)" sets ML, SML and SP low before a search (section II.C) | `moucam_mlreset` in every word clears ML and SML and sets KP high while MLRST is high, and clears SP while SENB is high. Sensing (SEN) is held off while MLRST is high | Every search must start from ML = SML = 0 V with KP high, and a reset that overlaps SEARCH_EN must never make a path from VDD through the charge device into the ML clear. |
 | MISMATCH buffer into the encoder | a buffer on MISMATCH shortens the search time (section III) | `moucam_mmbuf`, a hold stage set by MISMATCH and cleared by SP, drives MM[w] into the encoder's gates and 12.8 fF of wire | MM must hold the result through the next reset until the encoder captures it, and a line that keeps its value draws no energy when the word's result repeats. |
 | Supply range | 1 to 1.2 V (Table I) | 1.0 to 1.32 V | The specification asks for the whole range. The low end sets the match-line ceiling and the search time, and the high end at 85 C sets the leakage that the residual-current row must absorb. |
 | Transmission-gate XOR in the cell | the search bit reaches the switch gate through NMOS pass devices (section II.A) | a transmission gate on each side, so the gate of the ML-to-SML switch swings from rail to rail | At ss_cold the NMOS pass gate left G at 0.56 V and SML within 5 mV of VSS while ML rose, so every single-bit mismatch looked like a match (headroom testbench, schematic). |
@@ -245,4 +245,4 @@ Every figure above except the drawn core is drawn by `scripts/datasheet_plots.py
 
 `make datasheet` runs the core testbench once for each corner with `signoff sim signoff/moucam.toml core --corner C --samples 0 --at vdd=1.0,1.2,1.32 --at temp=-20,85`, which sets each process's supply and temperature in place of the corner's own, then the energy testbench at tt. signoff's decks write no waveforms, so the waveform run copies the deck and the cell netlist of the ss, 1.0 V, -20 C point, adds a `wrdata` line after its transient, and runs ngspice there with the same models and settings. The waveform data stay in build/ and are never committed. The mismatch samples come from the sign-off run named by `DATASHEET_SAMPLES_RUN`, by default build/signoff/moucam, where `signoff run signoff/moucam.toml` writes. The script fails, naming the file, when a run folder, a figure line or a waveform column is missing or cannot be read.
 
-On 2 cores the 30 core runs took 26 to 32 s of ngspice analysis each and about 8 minutes in all, the energy run 425 s of analysis, the waveform run 30 s, and the whole target about 16 minutes.
+With 2 jobs, and other work sharing the machine, the 30 core runs took 26 to 60 s of ngspice analysis each and about 10 minutes in all, the energy run 421 s of analysis, the waveform run 30 s, and the whole target 16 minutes. signoff sim exits with an error when a row is missed, as the open search-energy row is at tt, so `make datasheet` reports that and goes on to the figures.
