@@ -202,7 +202,7 @@ The design has changed further since its first cut. Each of these changes moves 
 
 ![Drawn core](moucam_core.png)
 
-The drawn part of the macro is the core of one word, `moucam_core`: the DMLSA, its match-line reset, the hold stage and bits 0 to 3. It measures 39.79 um by 4.94 um (221.66 um²), at the word pitch set by the cell (4.32 um by 4.94 um), so words can stack into an array. `make layout` draws it in Magic from the kit's device generators, and `make picture` draws the picture above. The drawn core passes DRC and LVS, and its extracted netlist passes the core testbench at the five corners, with the two planted faults (a long device drawn short and a via left out) caught (build/run/s9_signoff_core_a, SIGNOFF PASS). The array, the column periphery, the search control and the encoder are not drawn.
+The drawn part of the macro is the core of one word, `moucam_core`: the DMLSA, its match-line reset, the hold stage and bits 0 to 3. It measures 39.79 um by 4.94 um (221.66 um²), at the word pitch set by the cell (4.32 um by 4.94 um), so words can stack into an array. `make layout` draws it in Magic from the kit's device generators, and `make picture` draws the picture above. The drawn core passes DRC and LVS, and its extracted netlist passes the core testbench at the five corners (build/run/s9_signoff_core_a, SIGNOFF PASS). The same run catches both planted faults, the d sink's long device drawn at 5 um and a via left out of the latch inverter's strap. The array, the column periphery, the search control and the encoder are not drawn.
 
 Note that the sensing pair is not drawn as a matched pair. MP2 and MP3 sit 2.04 um apart in mirrored orientation with their two tail switches between them, because gathering the KP devices beside MP3 shortened the mismatch decision more than the pair's placement would help. The mismatch samples hold each device's own variation but no gradient across the pair, so this remains on the open list.
 
