@@ -46,6 +46,7 @@ all: encoder
 include rtl/encoder.mk
 include rtl/logic.mk
 include moucam/model.mk
+include doc/datasheet.mk
 
 # run the unit tests, the whole sign-off and the open list
 # Each step runs even when an earlier one fails, so a CI log always shows all three.
@@ -56,7 +57,7 @@ test: encoder
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-unit:
+unit: model-packages
 	@echo "unit tests"
 	$(PYTHON) -m unittest discover -s tests -v
 
