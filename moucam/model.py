@@ -31,7 +31,7 @@ INPUT_EDGE_S = 0.1e-9
 GAP_TIME_S = 3.0e-9
 
 # energy lines that no block bench measures, as effective switched capacitance
-# The encoder's line is the plan's 142 fJ at 1.2 V.
+# The encoder's line is its 142 fJ budget at 1.2 V, since no block testbench measures the encoder.
 ENCODER_F = 142e-15 / 1.2 ** 2
 
 # columns whose search lines toggle, the mean over random keys

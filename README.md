@@ -38,7 +38,7 @@ The array uses self-disable sensing. Each 13T cell closes a switch between the m
 
 ## Setting up
 
-You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, Yosys, Magic, KLayout and the `signoff` command on your path. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
+You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, Yosys, Magic, KLayout, Icarus Verilog 13 (version 12 leaves the kit's cell models unknown at gate level), OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`) and the `signoff` command on your path. `make` installs numpy, scipy and matplotlib for `python3` with pip, because the model, its tests and the datasheet's plots import them. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
 
 ```
 export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
@@ -57,10 +57,14 @@ make
 | `make picture` | redraws `doc/moucam_core.png` from the drawn core |
 | `make crossings` | runs the cell_write, periph, core and startup testbenches once at the supply and temperature crossings outside the corners (about 20 minutes on 2 cores, not part of CI) |
 | `make signoff` | draws the core, then runs `signoff run` on `signoff/moucam.toml` and `signoff/moucam_core.toml` |
+| `make logic` | runs the priority encoder's self-checking testbench and reset test in Icarus (RTL and gate netlist), then takes it through the kit's OpenROAD flow and prints the route violations and the setup and hold slack at the slow and fast Liberty corners |
+| `make model-params` | runs the model's block testbenches for every process at 1.0, 1.2 and 1.32 V and -20, 27 and 85 C, and rewrites `moucam/params.csv` (about 10 minutes on 3 cores) |
+| `make datasheet` | runs the core testbench at every process, supply and temperature end, the energy testbench and a waveform run, and redraws the datasheet's plots (about 16 minutes on 2 cores) |
+| `python3 -c 'import moucam.model as m; print(m.search(0xB5E7, vdd=1.0, corner="ss", temp=-20))'` | answers one search from the Python model: hit, address, multi-hit, search time, energy and the probability of a wrong decision |
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/moucam.toml -j 6 --out build/run/s9_signoff` on 2026-12-23, on the design as committed, on nominal models unless a sample count is given. "Extracted" means that each word's core (the DMLSA, its reset and hold stage and bits 0 to 3) is the netlist extracted from the drawn core, with capacitance only, and bits 4 to 15 and the periphery are schematics with the extracted wire loads; "schematic" means transistors with junction areas and estimated wires. Rows still open are listed in `signoff/pending`.
+Unless a row names another run, every figure below comes from the sign-off run `signoff run signoff/moucam.toml -j 6 --out build/run/s9_signoff` on 2026-12-23, on the design as committed, on nominal models unless a sample count is given. "Extracted" means that each word's core (the DMLSA, its reset and hold stage and bits 0 to 3) is the netlist extracted from the drawn core, with capacitance only, and bits 4 to 15 and the periphery are schematics with the extracted wire loads; "schematic" means transistors with junction areas and estimated wires. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | Result | Netlist | Testbench and points |
 |---|---|---|---|---|
@@ -73,12 +77,14 @@ Every figure below comes from the sign-off run `signoff run signoff/moucam.toml 
 | Start-up with the latch set wrong | 0 errors | 0 at every corner | extracted | startup, five corners |
 | Wrong decisions over mismatch samples | 0 | 0 of 50 at -20 C; 1 of 50 at 85 C (sample 41, two late matches), open | extracted | core, ss, 1.0 V, 50 samples at each end |
 | Cell write margin, mean less 4 sigma | 100 mV | 152 mV (ss_cold), 117 mV (sf_cold) | schematic | cell_write, 50 samples at each corner |
-| Read bitline after 3 us of searches | 1.19 V | 1.320 V (ff_hot) | extracted | rbl_idle, ff_hot |
-| Read-sense current after 3 us of searches | 1 uA | 0.015 uA (ff_hot) | extracted | rbl_idle, ff_hot |
+| Read bitline after 3 us of searches | 1.19 V | 1.320 V (ff_hot) | schematic | rbl_idle, ff_hot |
+| Read-sense current after 3 us of searches | 1 uA | 0.015 uA (ff_hot) | schematic | rbl_idle, ff_hot |
 | DMLSA match trip below the ML ceiling (project rows) | above 0 mV, goal 4 sigma | 11.4 to 24.3 mV; 1.9 sigma at sf, 1.0 V, 85 C, open | extracted | dmlsa_margin, ss and sf at 1.0 V, -20 C and 85 C, 50 samples each |
 | Match time per fF on node d (project row) | 0.1 ns/fF | 0.131 to 0.167 ns/fF, open | extracted | dmlsa_dload, ss and sf at 1.0 V, -20 C and 85 C |
-| Model against the core | 10% | not built | | |
-| Priority encoder bench, reset test and flow | 0 failures, no negative slack | not built | | |
+| Model search time against the core | 10% | 2.97 to 4.82% (worst fs_cold) | model against extracted | model, five corners (build/run/model_final_CORNER) |
+| Model search time (project row) | 3.0 ns | 2.36 ns | model | model, ss_cold (build/run/model_final_ss_cold) |
+| Priority encoder testbench and reset test | 0 failures, 0 unknown outputs | 0 and 0, 984 checks on each netlist | RTL and gate netlist | logic_bench (build/run/logic_bench) |
+| Routed encoder | 0 violations, no negative slack | 0 violations; setup slack 2.28 ns (slow), 3.29 ns (fast); hold slack 0.264 ns (slow), 0.104 ns (fast), 5% derate | routed | logic_flow (build/run/logic_flow) |
 | Drawn core: DRC, LVS, core_function and faults | clean, matched, 0 errors | SIGNOFF PASS | extracted | `signoff run signoff/moucam_core.toml` (build/run/s9_signoff_core_a), five corners |
 
 The core testbench at the ten points (search time from SEARCH_EN to MM at the encoder input, worst of a full match, a far single-bit mismatch and a near one, each following a search with the opposite result; runs build/run/s9_core_CORNER, which the sign-off run repeated):
@@ -109,4 +115,4 @@ One ngspice run uses one thread. These are ngspice's analysis times from the sig
 
 ## Documents
 
-The design review table is in `doc/design_review.rst`. Each design failure met so far, with its cause and fix, is a short note in `doc/notes/`.
+The datasheet, `doc/datasheet.md`, is the user's reference: pins, cycle, electrical characteristics, the changes to the published technique, and the model. The design review table is in `doc/design_review.rst`. Each design failure met so far, with its cause and fix, is a short note in `doc/notes/`.

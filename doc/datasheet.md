@@ -116,6 +116,10 @@ The corners of the sign-off are tt (1.2 V, 27 C), ss_cold (ss, 1.0 V, -20 C), ff
 | DMLSA match trip below the ML ceiling, mean of 50 samples (project row) | above 0 mV | 11.4 to 24.3 mV | ss and sf, 1.0 V, -20 C and 85 C | extracted | s9_signoff, dmlsa_margin testbench |
 | The same gap in sigmas of its spread (project goal) | at least 4 | unmet: 1.9 at sf, 1.0 V, 85 C, and 4.1 to 5.8 at the other three points | ss and sf, 1.0 V, -20 C and 85 C | extracted | s9_signoff, dmlsa_margin testbench |
 | Change of the match time for 1 fF added on node d (project row) | at most 0.1 ns/fF | unmet: 0.131 to 0.167 ns/fF | ss and sf, 1.0 V, -20 C and 85 C | extracted | s9_signoff, dmlsa_dload testbench |
+| Model search time against the core testbench, worst of match, far-bit and near-bit mismatch | at most 10% | 2.97 to 4.82% (fs_cold worst) | five corners | model against extracted | model_final_CORNER, model testbench |
+| Model search time (project row) | at most 3.0 ns | 2.36 ns | ss_cold | model | model_final_ss_cold, model testbench |
+| Priority encoder: wrong outputs, and unknown outputs after reset | 0 and 0 | 0 and 0 (984 checks on each of the RTL and the gate netlist) | none | RTL and gate netlist | logic_bench |
+| Routed encoder: route violations, and setup and hold slack with a 5% derate | 0, at least 0 ns | 0; setup 2.28 ns (slow) and 3.29 ns (fast), hold 0.264 ns (slow) and 0.104 ns (fast) | slow_1p08V_125C, fast_1p32V_m40C | routed | logic_flow |
 | Drawn core: DRC, LVS, core testbench and planted faults | clean, matched, 0 errors, faults caught | SIGNOFF PASS | five corners | extracted | s9_signoff_core_a |
 
 The whole-macro row is specified on schematic transistors and was run with the extracted core in every word. The rbl_idle testbench holds one column of sixteen schematic cells, with the match lines held by testbench devices in place of a DMLSA. The 1 of 50 samples that misses at 85 C decides both of its matches right but settles MM 3.02 ns after SEARCH_EN, past the 6.0 ns point of the cycle, so each counts as wrong. The search energy is over its limit because the drawn core's wires toggle in every word (MISMATCH, SEARCH, KP, SEN and the sense amplifier's share of ML and SML). The schematic core with the sizes of the previous sizing attempt came to 7.84 fJ/bit/search (build/run/s8_energy_split). The sign-off run of `signoff/moucam.toml` ended with SIGNOFF FAIL, because the d-load row and the gap goal had not yet been put on the open list. Every figure that failed is on it now, and the clean-clone CI run of the same day ended with SIGNOFF OPEN.
@@ -225,11 +229,13 @@ python -c 'import moucam.model as m; print(m.search(word, vdd=1.0, corner="ss", 
 | energy_fj | energy of the search, in fJ |
 | p_wrong | probability of a wrong decision |
 
+The model's search time is the sum of four stages (the SEARCH gate, the charge of ML and SML to the trip levels, the regeneration of d or KP, and the MM stage into the encoder load), each node following C(V) dV/dt = I(V) with currents and capacitances taken from DC and AC block testbenches on the extracted core. Its energy is the sum of the budget lines, each a capacitance and a swing at VDD. The probability of a wrong decision is a normal tail on the match trip's gap below the ML ceiling and on the far-bit race, with the spread taken from the 50 mismatch samples of the dmlsa_margin testbench at ss and sf, 1.0 V, so away from those points it is an estimate. The model testbench reruns the block testbenches at each corner, fits the model to them, and compares it with the core testbench run on the same netlist. Its search time agreed within 2.97% (ss_cold), 3.70% (tt), 4.02% (sf_cold), 4.42% (ff_hot) and 4.82% (fs_cold), worst of the match, the far-bit and the near-bit mismatch (runs build/run/model_final_CORNER, 2026-12-23). The table that the module-level `search()` reads, `moucam/params.csv`, is written by `make model-params` from the block testbenches at every process, at 1.0, 1.2 and 1.32 V and at -20, 27 and 85 C.
+
 The model raises ValueError, naming the valid range, for an unknown process, a supply or temperature outside the ranges above, or a word or address that is not an integer in range.
 
 ## Logic
 
-The priority encoder is written in SystemVerilog (`rtl/moucam_encoder.sv`) and synthesised to sg13g2_stdcell by `make`, which also writes it as SPICE for the transistor-level testbenches. `make logic` runs its self-checking testbench, a reset test in Icarus and the kit's OpenROAD flow.
+The priority encoder is written in SystemVerilog (`rtl/moucam_encoder.sv`) and synthesised to sg13g2_stdcell by `make`, which also writes it as SPICE for the transistor-level testbenches. `make logic` runs its self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist, and takes the gate netlist through the kit's OpenROAD flow, timing the routed encoder at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. The testbench checks every single hit, no hit, every pair of hits, all sixteen and 256 random patterns against the Python model's encoder, with zero failures, and no output is unknown after reset (run build/run/logic_bench). The routed encoder has 114 cells besides fill in 1315 um² and no route violation, and its worst slack is 2.28 ns for setup and 0.104 ns for hold (run build/run/logic_flow). The timing assumes MM final 6.0 ns after the CLK edge and the outputs captured 2.0 ns before the next edge.
 
 ## How the figures were made
 
