@@ -101,7 +101,7 @@ The cell write margin figures are means of 221.1 mV (sigma 17.2 mV) at ss_cold a
 
 ## Run times
 
-The sign-off run of `signoff/moucam.toml` above took 41 min on 8 cores with 6 jobs (242 min of CPU), and `signoff/moucam_core.toml` 6 min with 2 jobs. A clean-clone run of `.ci/run` on 2026-12-23 (8 cores, empty HOME), which runs the unit tests and both configurations, took 1834 s (30.6 min, just over the specification's aim of 30 minutes) and ended with SIGNOFF OPEN for moucam, every open item in `signoff/pending`, and SIGNOFF PASS for moucam_core.
+The sign-off run of `signoff/moucam.toml` above took 41 min on 8 cores with 6 jobs (242 min of CPU), and `signoff/moucam_core.toml` 6 min with 2 jobs. A clean-clone run of `.ci/run` on 2026-12-23 (8 cores, empty HOME, commit bc9716b), which runs the 127 unit tests and both configurations, took 2415 s (40.3 min, over the specification's aim of 30 minutes) and ended with SIGNOFF OPEN for moucam, every open item in `signoff/pending`, and SIGNOFF PASS for moucam_core. The run before the model and the encoder flow were added took 1834 s. The model testbench adds about 1.5 min of CPU at each of the five corners (block testbenches and the core deck), the OpenROAD flow about 1 min, and the three planted faults of `signoff/moucam.toml` 187 s. The model agreed within 2.97 to 4.82% and the encoder's figures were those of the Results table, and the faults were all caught (3 of 3 in moucam, 2 of 2 in moucam_core).
 
 One ngspice run uses one thread. These are ngspice's analysis times from the sign-off run, with six runs sharing the machine.
 
