@@ -27,7 +27,7 @@ Most of the SL part is the line itself. One rising line costs about 31 fF of wir
 
 ## Encoder
 
-The encoder (`rtl/moucam_encoder.sv`) finds the lowest matching word, registers the flags HIT and MULTI_HIT on every CLK edge while EN is high, and registers ADDR through a clock gate that is enabled only when EN is high and the new address differs from ADDR. Synthesis maps the gate to the kit's `sg13g2_lgcp_1`. The address stays 0 through every search without a hit, so its four registers are clocked in few cycles. The function is unchanged, which `tests/test_encoder_logic.py` checks in Icarus on the RTL and on the synthesised netlist with the kit's cell models, over 2000 cycles of no-hit, single-hit, double-hit and random patterns with EN toggling and reset pulses. The same test shows that the bench fails a copy in which word 4 wins over words 0 to 3, and a copy whose address gate ignores EN.
+The encoder (`rtl/moucam_encoder.sv`) finds the lowest matching word, registers the flags HIT and MULTI_HIT on every CLK edge while EN is high, and registers ADDR through a clock gate that is enabled only when EN is high and the new address differs from ADDR. Synthesis maps the gate to the kit's `sg13g2_lgcp_1`. The address stays 0 through every search without a hit, so its four registers are clocked in few cycles. The function is unchanged, which the encoder's self-checking testbench (`tests/logic_bench.sv`, see the note on the encoder testbench and flow) checks in Icarus on the RTL and on the synthesised netlist with the kit's cell models, against vectors from the Python model. `tests/test_encoder_logic.py` shows that it fails a copy with the planted priority fault, a copy whose address gate ignores EN, and a copy whose HIT register has no reset.
 
 The following was measured on an uncommitted copy of the energy testbench's encoder stimulus (tt, the encoder alone, 2026-12-23), and decided the design:
 
