@@ -202,6 +202,8 @@ The design has changed further since its first cut. Each of these changes moves 
 | The reset clears SP through a device gated by SENB instead of MLRST | In a reset that overlaps SEARCH_EN after a latched match, clearing SP before SENB had risen let SEARCH pulse for about 0.15 ns, and the word drew up to 127 uA. |
 | ML and SML run 1.72 um apart in the cell with RWL between them, held low through every search, in place of the planned VSS track | In a full match SML floats beside the rising ML, and two lines at minimum space would couple enough to lift SML towards the mismatch trip. The drawn coupling is 0.044 fF a bit, and SML peaks at 19 to 57 mV in a full match (294 mV at ff, 1.32 V, against a mismatch trip of 560 mV or more). |
 
+The figures in the two tables above, other than the last row's, were measured on the schematic core while it was being sized, and their runs are named in the design notes: published-cell headroom (the NMOS pass gate), DMLSA sizing (the shared tail, attempt 4), KP reset crowbar (the latch foot) and search pulse after a latched match (the SP clear). The last row's coupling and SML peaks are from the extracted core (core layout note, and the core testbench of build/run/s9_signoff).
+
 ## Layout
 
 ![Drawn core](moucam_core.png)
