@@ -2,6 +2,7 @@ moucam core bench
 
 .include cells/moucam_core.sp
 .include cells/moucam_word.sp
+.include benches/array_lines.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .csparam vddc = {vdd}
@@ -48,19 +49,12 @@ XIWE wl_in we vdrv 0 bench_inverter
 XIWL wl_in wl vdrv 0 bench_inverter
 XIRWL vdrv rwl vdrv 0 bench_inverter
 
-* make SEN, SENB and MLRSTB as the array edge does
+* make SEN, SENB and MLRSTB as the array edge does, and load the lines with the other fifteen
+* words and the wire down the array
+* SEARCH_EN only reaches the control block, about 20 um away.
 XCTRL mlrst search_en sen senb mlrstb vdrv 0 moucam_ctrl
-
-* load the control lines with their wires, and the lines across the array also with the
-* gates of the other 15 words at 1.6 fF per um of gate width
-* MLRST 0.45 um, MLRSTB 0.15 um, SEN 0.45 um and SENB 0.75 um a word, each on 15.8 fF of wire
-* (16 rows of 4.94 um at 0.2 fF per um).
-* SEARCH_EN only reaches the control block.
+XARRAY mlrst mlrstb sen senb vdrv bench_array_words
 CEN search_en 0 4f
-CRST mlrst 0 26.6f
-CRSTB mlrstb 0 19.4f
-CSEN sen 0 26.6f
-CSENB senb 0 33.8f
 CWL wl 0 16f
 CRWL rwl 0 16f
 CPRE pre_n 0 16f

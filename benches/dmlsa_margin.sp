@@ -2,6 +2,7 @@ moucam match trip against the match-line ceiling
 
 .include cells/moucam_core.sp
 .include cells/moucam_word.sp
+.include benches/array_lines.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .csparam vddc = {vdd}
@@ -43,13 +44,12 @@ XIHOLD hold_in hold vdrv 0 bench_inverter
 XIWL vdrv wl vdrv 0 bench_inverter
 XIRWL vdrv rwl vdrv 0 bench_inverter
 
-* make SEN, SENB and MLRSTB as the array edge does, with the other words' gates on the lines
+* make SEN, SENB and MLRSTB as the array edge does, and load the lines with the other fifteen
+* words and the wire down the array
+* SEARCH_EN only reaches the control block, about 20 um away.
 XCTRL mlrst search_en sen senb mlrstb vdrv 0 moucam_ctrl
+XARRAY mlrst mlrstb sen senb vdrv bench_array_words
 CEN search_en 0 4f
-CRST mlrst 0 26.6f
-CRSTB mlrstb 0 19.4f
-CSEN sen 0 26.6f
-CSENB senb 0 33.8f
 CWL wl 0 16f
 CRWL rwl 0 16f
 

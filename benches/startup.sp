@@ -4,19 +4,13 @@ moucam start-up with the sense latch set wrong
 .include build/moucam_encoder.sp
 .include cells/moucam_core.sp
 .include cells/moucam_word.sp
+.include benches/array_lines.sp
 
 .param tramp=200n
 .param c0={tramp+10n} c1={c0+10n} c2={c0+20n} c3={c0+30n} c4={c0+40n} c5={c0+50n} c6={c0+60n} c7={c0+70n}
 .param c8={c0+80n} c9={c0+90n} c10={c0+100n}
 .csparam vddc={vdd}
 .csparam cycle0={c0}
-
-.subckt benchbuf A Y VDD VSS
-XP1 n A VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XN1 n A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XP2 Y n VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.1u pd=3.1u
-XN2 Y n VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-.ends benchbuf
 
 * one column: search-line driver, write driver and read sense, each behind a bench buffer
 * Each line carries the wire of the other 15 words and about 2.2 fF of their junctions, and SL
@@ -83,15 +77,11 @@ VRST rst_in 0 PWL(0 0 {c2+5.46n} 0 {c2+5.54n} {vdd} {c3+6.96n} {vdd} {c3+7.04n} 
 XBEN en_in search_en vdrv 0 benchbuf
 XBRST rst_in mlrst vdrv 0 benchbuf
 
-* make SEN, SENB and MLRSTB as the array edge does
-* Each line across the array carries 15.8 fF of wire and the gates of the other 15 words at
-* 1.6 fF per um of gate width, as in the core bench.
+* make SEN, SENB and MLRSTB as the array edge does, and load the lines with the other fifteen
+* words and the wire down the array, as in the core bench
 XCTRL mlrst search_en sen senb mlrstb vdrv 0 moucam_ctrl
+XARRAY mlrst mlrstb sen senb vdrv bench_array_words
 CEN search_en 0 4f
-CRST mlrst 0 26.6f
-CRSTB mlrstb 0 19.4f
-CSEN sen 0 26.6f
-CSENB senb 0 33.8f
 
 * key DA3C until c4, 5A3C in c4, DA3C in c5 and c6, 5A3C in c7 so that the search after the
 * second overlap agrees with the wrong state, DA3C in c8, 5A3C in c9

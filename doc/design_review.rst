@@ -142,3 +142,8 @@ The plan was reviewed before design work, by reading and hand calculation, and a
      - major
      - The layout script takes every W and L from the cell netlists, and each fault entry rebuilds the layout with ``make layout`` and names the check that it must fail: the d sink's long device drawn at 5 um fails core_function, and a via left out of the latch inverter's strap fails lvs.
      - faults check of ``signoff/moucam_core.toml``
+   * - 27
+     - Whole macro, ss_cold. SENB waited for the heavy MLRSTB line, so searches ran 0.25 ns slower than the model and testbenches showed.
+     - major
+     - moucam_ctrl gives the SENB gate its own MLRSTB copy; testbenches load the control lines with fifteen words.
+     - row model_agreement_macro against the whole macro

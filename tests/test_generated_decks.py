@@ -12,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GENERATED = [
     ("write_macro_cell.py", [], os.path.join("cells", "moucam_macro.sp")),
     ("write_macro_bench.py", [], os.path.join("benches", "macro.sp")),
+    ("write_macro_bench.py", ["--search"], os.path.join("benches", "macro_search.sp")),
     ("write_energy_bench.py", [], os.path.join("benches", "energy.sp")),
     ("write_energy_bench.py", ["--split"], os.path.join("benches", "energy_split.sp")),
 ]

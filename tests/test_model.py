@@ -203,6 +203,47 @@ class CoreLog(unittest.TestCase):
             agreement.read_core(CORE_LOG.replace("search_time_ns = 2.43", "search_time_ns = 2.4.3"))
 
 
+MACRO_LOG = """search 2 word 0 match: 2.70 ns
+search 3 word 0 mismatch: 2.40 ns
+search 4 word 15 match: 2.74 ns
+search 5 word 15 mismatch: 2.52 ns
+match_ns = 2.74
+mismatch_ns = 2.52
+search_time_ns = 2.74
+late_edges = 0
+search_errors = 0
+"""
+
+
+class MacroLog(unittest.TestCase):
+    def test_reads_slowest_edge_of_each_case(self):
+        print("agreement: macro testbench log")
+        times, figures = agreement.read_macro(MACRO_LOG)
+        self.assertEqual(times, {"match": 2.74, "single": 2.52})
+        self.assertEqual(figures["late_edges"], 0)
+
+    def test_wrong_decision_fails(self):
+        with self.assertRaises(blocks.BenchError):
+            agreement.read_macro(MACRO_LOG.replace("search_errors = 0", "search_errors = 1"))
+
+    def test_missing_case_fails(self):
+        text = "\n".join(line for line in MACRO_LOG.splitlines() if "mismatch:" not in line)
+        with self.assertRaises(blocks.BenchError):
+            agreement.read_macro(text)
+
+    def test_missing_edge_fails(self):
+        with self.assertRaises(blocks.BenchError):
+            agreement.read_macro(MACRO_LOG.replace("search_time_ns = 2.74", "search_time_ns = 100"))
+
+    def test_missing_figure_fails(self):
+        text = "\n".join(line for line in MACRO_LOG.splitlines() if not line.startswith("late_edges"))
+        with self.assertRaises(blocks.BenchError):
+            agreement.read_macro(text)
+
+    def test_unknown_argument_is_refused(self):
+        self.assertEqual(agreement.main(["--core"]), 2)
+
+
 def write_sweep(path, vdd, points, garble=False, drop=False):
     grid = np.linspace(0, vdd, points)
     lines = [" v-sweep i(vx)"]

@@ -29,7 +29,7 @@ The table gives the sizes of the drawn core, attempt 10 below. Where the schemat
 | MN3 and its foot | 0.3/0.13 each, foot gated by SEN | as in the first cut |
 | Hold stage: SP inverter NMOS, set and clear devices, output NMOS | 0.9, 0.9, 1.8 and 1.6 um (0.45, 0.45, 0.9 and 0.8) | the hold stage takes 0.4 to 0.55 ns of the search time and lies outside the race, so speed there costs no margin |
 
-The reset devices on MLRST were cut to minimum width (ML, SML and SP clears, 0.15 um each), and the search control's MLRSTB inverter, the MLRSTB and SEARCH_EN pull-ups of the SENB gate and the SEN pull-up stack were halved. None of those edges starts a search. The core, margin and d-load benches load MLRST with 24 fF and MLRSTB with 16 fF, as 15 more words' gates and 12.8 fF of wire.
+The reset devices on MLRST were cut to minimum width (ML, SML and SP clears, 0.15 um each), and the search control's MLRSTB inverter, the MLRSTB and SEARCH_EN pull-ups of the SENB gate and the SEN pull-up stack were halved. In the whole macro the MLRSTB line's rise held back every search at the slow-PMOS corners, because the SENB gate waited for it; moucam_ctrl now gives the SENB gate its own copy of MLRSTB (note on the search waiting for the MLRSTB line), so only the SEARCH_EN edge starts a search. The core, startup, margin and d-load testbenches load MLRST, MLRSTB, SEN and SENB with the other fifteen words and the lines' wire.
 
 ## The three conditions
 

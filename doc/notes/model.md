@@ -4,7 +4,7 @@ The model in `moucam/model.py` follows one word's search through the nodes that 
 
 ```
 python3 -c 'import moucam.model as m; print(m.search(0xB5E7, vdd=1.0, corner="ss", temp=-20))'
-hit=True address=0 multi_hit=False search_time=2.357 ns energy=2350.2 fJ p_wrong=0.0231
+hit=True address=0 multi_hit=False search_time=2.357 ns energy=2350.2 fJ p_wrong=0.0435
 ```
 
 The module-level `search()` reads the pattern of `make sim` (word w holds 0xB5E6 XOR 2^w). `Macro()` holds a table of its own, which its `write(address, word)` changes. A supply outside 1.0 to 1.32 V, a temperature outside -20 to 85 C, a process other than tt, ss, ff, sf or fs, and a word or address that is not an integer in range raise ValueError with the valid range. Between the grid points of the parameter table (1.0, 1.2 and 1.32 V by -20, 27 and 85 C for each process) the search time, energy and chance of a wrong decision are interpolated bilinearly from the four neighbouring points.
@@ -56,7 +56,7 @@ Energy is the sum of the budget lines, each a capacitance and a swing at VDD:
 | MM stages | qb and MM of each MM line that changes, full swing |
 | encoder | the plan's 142 fJ at 1.2 V (99 fF), which no block testbench measures |
 
-The chance of a wrong decision is 1 - prod(1 - p_w) over the words. A matching word fails when the condition-3 gap (ML 3.0 ns after SEARCH_EN less ML at the match decision) is negative, p_w = Phi(-gap / sigma_gap). A mismatching word fails when SP could rise before MISMATCH, p_w = Phi(-t_race / sigma_race), where t_race is the time from the MISMATCH decision to SP's VDD/2 crossing in the same word with MISMATCH held low (condition 2). sigma_gap is the gap's sigma over the dmlsa_margin samples, and sigma_race is the sigma of the sampled match time as a share of its mean, times the model's match decision time at that point. Both are taken from the samples of the sign-off run build/run/s9_signoff (50 each at ss and sf, 1.0 V, -20 C and 85 C, extracted core), the larger of ss and sf at each temperature, and interpolated in temperature. The samples were not taken at other processes or supplies, so the chance there is an estimate that assumes the same spread.
+The chance of a wrong decision is 1 - prod(1 - p_w) over the words. A matching word fails when the condition-3 gap (ML 3.0 ns after SEARCH_EN less ML at the match decision) is negative, p_w = Phi(-gap / sigma_gap). A mismatching word fails when SP could rise before MISMATCH, p_w = Phi(-t_race / sigma_race), where t_race is the time from the MISMATCH decision to SP's VDD/2 crossing in the same word with MISMATCH held low (condition 2). sigma_gap is the gap's sigma over the dmlsa_margin samples, and sigma_race is the sigma of the sampled match time as a share of its mean, times the model's match decision time at that point. Both are taken from the samples of the sign-off run build/run/b16_signoff (50 each at ss and sf, 1.0 V, -20 C and 85 C, extracted core), the larger of ss and sf at each temperature, and interpolated in temperature. The samples were not taken at other processes or supplies, so the chance there is an estimate that assumes the same spread.
 
 ## Block testbenches
 
@@ -70,27 +70,27 @@ The chance of a wrong decision is 1 - prod(1 - p_w) over the words. A matching w
 
 The block testbenches take 25 to 30 s of CPU at a corner. `make model-params` runs them for each process at the nine points of the grid (`signoff sim ... model_params --corner C --samples 0 --at vdd=1.0,1.2,1.32 --at temp=-20,27,85 -j 3` into build/run/model_params_C) and writes `moucam/params.csv` with `python3 -m moucam.params_table`. The table's first lines name the command, the run folders and the date.
 
-## Agreement with the core testbench
+## Agreement with the core testbench and the whole macro
 
-The model testbench `model` (`python3 -m moucam.agreement`) runs the block testbenches at the corner, fits the model to them, then runs benches/core.sp on the same netlist. It drops the deck's includes of the core and of the kit's standard cells, which `$SIGNOFF_NETLIST` carries, and includes cells/moucam_word.sp from the project, as signoff does for a deck. The core testbench's full matches (searches 3 and 5, the slower taken), far-bit mismatch (search 4) and near-bit mismatch (search 6) are each compared with the model's match and single-bit mismatch, and search_time_error_pct is the worst of the three per-case errors, |model - core| / core. A per-case error is used rather than the error of the worst time, because the model's search time of a search is the latest word's, so both the match and the mismatch time must hold, and a model that swapped the two could meet the worst time alone. The testbench exits non-zero when ngspice fails, a search or figure is missing, or a search has no MM crossing.
+The model testbench `model` (`python3 -m moucam.agreement`) runs the block testbenches at the corner, fits the model to them, then runs benches/core.sp on the same netlist. It drops the deck's includes of the core and of the kit's standard cells, which `$SIGNOFF_NETLIST` carries, and includes cells/moucam_word.sp and benches/array_lines.sp from the project, as signoff does for a deck. The core testbench's full matches (searches 3 and 5, the slower taken), far-bit mismatch (search 4) and near-bit mismatch (search 6) are each compared with the model's match and single-bit mismatch, and search_time_error_pct is the worst of the three per-case errors, |model - core| / core. A per-case error is used rather than the error of the worst time, because the model's search time of a search is the latest word's, so both the match and the mismatch time must hold, and a model that swapped the two could meet the worst time alone. The testbench exits non-zero when ngspice fails, a search or figure is missing, or a search has no MM crossing.
 
-Runs build/run/model_final_CORNER of `signoff sim signoff/moucam.toml model --corner CORNER --samples 0` (extracted core, nominal models, one run each; the earlier runs build/run/model3_CORNER gave the same figures):
+The testbench `model_macro` (`python3 -m moucam.agreement --macro`) fits the model in the same way and then runs benches/macro_search.sp, which `scripts/write_macro_bench.py --search` writes. It is the whole macro, with the extracted core in every word, bits 4 to 15 and the periphery as schematics with their wire, and the synthesised encoder on its kit cells. Every input comes through the macro testbench's two-inverter driver, and every output carries an inverter and 5 fF. The words start with their data (word w holds 0xB5E6 XOR 2^w), and the searches B5E6, B5E7, B5E6, 35E6, B5E6, B5F6 and B5E6 each move one MM line against the result before it: word 0 (bit 0), word 15 (bit 15, the farthest from its DMLSA) and word 4 (the first schematic cell). The slowest timed match and the slowest single-bit mismatch, from SEARCH_EN at half VDD to MM at half VDD at the encoder input, are compared with the model's, and search_time_error_pct is the worse of the two. The testbench fails when an MM line ends a cycle wrong or a timed edge is missing.
 
-| Corner | Match, model / core (ns) | Single-bit mismatch, model / core far / core near (ns) | search_time_error_pct |
-|---|---|---|---|
-| tt | 1.333 / 1.292 | 1.173 / 1.132 / 1.131 | 3.70 |
-| ss_cold | 2.357 / 2.429 | 2.222 / 2.238 / 2.237 | 2.97 |
-| ff_hot | 1.080 / 1.034 | 0.907 / 0.886 / 0.886 | 4.42 |
-| sf_cold | 2.257 / 2.244 | 2.084 / 2.004 / 2.003 | 4.02 |
-| fs_cold | 1.600 / 1.681 | 1.441 / 1.504 / 1.503 | 4.82 |
+Sign-off run build/run/b16_signoff of 2026-12-24 (extracted core, nominal models):
 
-The core deck took 28 to 30 s of ngspice analysis at each corner, and the whole testbench about 1.5 min of CPU.
+| Corner | Core testbench: match, model / core (ns) | Single-bit mismatch, model / core far / core near (ns) | Error | Whole macro: match, model / macro (ns) | Single-bit mismatch, model / macro (ns) | Error |
+|---|---|---|---|---|---|---|
+| tt | 1.333 / 1.331 | 1.173 / 1.171 / 1.171 | 0.17% | 1.333 / 1.324 | 1.173 / 1.157 | 1.35% |
+| ss_cold | 2.357 / 2.497 | 2.222 / 2.304 / 2.303 | 5.60% | 2.357 / 2.507 | 2.222 / 2.303 | 5.98% |
+| ff_hot | 1.080 / 1.062 | 0.907 / 0.915 / 0.914 | 1.70% | 1.080 / 1.055 | 0.907 / 0.904 | 2.37% |
+| sf_cold | 2.257 / 2.308 | 2.084 / 2.071 / 2.070 | 2.20% | 2.257 / 2.296 | 2.084 / 2.059 | 1.66% |
+| fs_cold | 1.600 / 1.741 | 1.441 / 1.564 / 1.564 | 8.12% | 1.600 / 1.754 | 1.441 / 1.557 | 8.81% |
 
-The model's SENB line is 16 measured word pins (2.3 fF each), moucam_ctrl's own output and 15.8 fF of wire, about 57 fF. The core testbench loads SENB with 33.8 fF for the other 15 words and the wire (their gates at 1.6 fF per um), about 41 fF with its own word. The difference makes the model's SEARCH gate stage about 20 ps slower at tt than the core testbench's.
+The model is fastest against the circuit at fs_cold and ss_cold, where the SEARCH gate, the regeneration and the MM stage are each some tens of ps slower in the circuit (note on the search waiting for the MLRSTB line). The core deck took about 54 s of ngspice analysis at a corner, and the whole-macro deck 451 to 581 s.
 
 ## Planted fault
 
-tests/faults/ml_charge_quarter_width.patch draws MN1 at 0.22 um, a quarter of its width. Both [[fault]] entries rebuild the layout. The patched copies were run by hand with `signoff sim ... --corner ss_cold --samples 0`, the core testbench in build/fault_copy/build/run/model_fault_core and the model testbench in build/fault_copy2/build/run/model_fault_ss_cold; `signoff run --only faults` was not run.
+tests/faults/ml_charge_quarter_width.patch draws MN1 at 0.22 um, a quarter of its width. Both [[fault]] entries rebuild the layout. The patched copies were run by hand with `signoff sim ... --corner ss_cold --samples 0` on 2026-12-23, before the core testbench carried the array's control-line loads, the core testbench in build/fault_copy/build/run/model_fault_core and the model testbench in build/fault_copy2/build/run/model_fault_ss_cold; `signoff run --only faults` was not run.
 
 | Figure | Design | Patched copy |
 |---|---|---|

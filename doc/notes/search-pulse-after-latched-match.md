@@ -14,7 +14,7 @@ ML rose by about 20 mV and the reset still completed, so the next searches decid
 
 ## Cause
 
-SEARCH is a NOR of SENB, SP and MISMATCH. In a normal cycle SEARCH_EN falls at 0.5 ns, so SENB is high before MLRST rises at 0.8 ns. In the overlap, SENB rises only after MLRST has passed the MLRSTB inverter and the SENB NAND of moucam_ctrl and charged the 31 fF SENB line. The SP clear device of the reset (XRSP) is gated by MLRST itself, so SP falls first. At tt, SP is down to 0.49 V at 81.10 ns of the run and SENB only starts to rise at 81.15 ns. With MISMATCH low, nothing holds SEARCH low in between. From a latched mismatch the pulse cannot form, because MISMATCH holds SEARCH low until the reset has cleared it, and SENB rises first.
+SEARCH is a NOR of SENB, SP and MISMATCH. In a normal cycle SEARCH_EN falls at 0.5 ns, so SENB is high before MLRST rises at 0.8 ns. In the overlap, SENB rises only after MLRST has passed an inverter and the SENB NAND of moucam_ctrl and charged the SENB line. The SP clear device of the reset (XRSP) is gated by MLRST itself, so SP falls first. At tt, SP is down to 0.49 V at 81.10 ns of the run and SENB only starts to rise at 81.15 ns. With MISMATCH low, nothing holds SEARCH low in between. From a latched mismatch the pulse cannot form, because MISMATCH holds SEARCH low until the reset has cleared it, and SENB rises first.
 
 ## Fix tried
 
