@@ -64,54 +64,56 @@ make
 
 ## Results
 
-Unless a row names another run, every figure below comes from the sign-off run `signoff run signoff/moucam.toml -j 6 --out build/run/s9_signoff` on 2026-12-23, on the design as committed, on nominal models unless a sample count is given. "Extracted" means that each word's core (the DMLSA, its reset and hold stage and bits 0 to 3) is the netlist extracted from the drawn core, with capacitance only, and bits 4 to 15 and the periphery are schematics with the extracted wire loads; "schematic" means transistors with junction areas and estimated wires. Rows still open are listed in `signoff/pending`.
+Unless a row names another run, every figure below comes from the sign-off run `signoff run signoff/moucam.toml -j 8 --out build/run/b16_signoff` on 2026-12-24, on the design as committed, on nominal models unless a sample count is given. "Extracted" means that each word's core (the DMLSA, its reset and hold stage and bits 0 to 3) is the netlist extracted from the drawn core, with capacitance only, and bits 4 to 15 and the periphery are schematics with the extracted wire loads; "schematic" means transistors with junction areas and estimated wires. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | Result | Netlist | Testbench and points |
 |---|---|---|---|---|
 | Whole macro writes, reads and searches | 0 errors | 0 errors at every corner | extracted | macro, tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| Search time, SEARCH_EN to MM at the encoder input | 3.0 ns | 2.69 ns worst (sf, 1.0 V, 85 C) | extracted | core, five corners at -20 C and 85 C |
-| Search time, stretch | 2.2 ns | missed at the four 1.0 V points of ss and sf (2.24 to 2.69 ns) | extracted | core, ten points |
-| Search energy | 7 fJ/bit/search | 11.19 fJ/bit/search (2865 fJ a search), open | extracted | energy, tt |
+| Search time, SEARCH_EN to MM at the encoder input | 3.0 ns | 2.75 ns worst (sf, 1.0 V, 85 C) | extracted | core, five corners at -20 C and 85 C |
+| Search time, stretch | 2.2 ns | missed at the four 1.0 V points of ss and sf (2.31 to 2.75 ns) | extracted | core, ten points |
+| Search energy | 7 fJ/bit/search | 11.39 fJ/bit/search (2915 fJ a search), open | extracted | energy, tt |
 | Residual current 2 ns after the decision | 2 uA a word | 0.12 uA (ff_hot) | extracted | core, five corners |
 | Self-disable holds (no extra edge) | 0 edges | 0 at every corner | extracted | core, five corners |
 | Start-up with the latch set wrong | 0 errors | 0 at every corner | extracted | startup, five corners |
-| Wrong decisions over mismatch samples | 0 | 0 of 50 at -20 C; 1 of 50 at 85 C (sample 41, two late matches), open | extracted | core, ss, 1.0 V, 50 samples at each end |
+| Wrong decisions over mismatch samples | 0 | 0 of 50 at -20 C; 7 of 50 at 85 C (two late matches each), open | extracted | core, ss, 1.0 V, 50 samples at each end |
 | Cell write margin, mean less 4 sigma | 100 mV | 152 mV (ss_cold), 117 mV (sf_cold) | schematic | cell_write, 50 samples at each corner |
 | Read bitline after 3 us of searches | 1.19 V | 1.320 V (ff_hot) | schematic | rbl_idle, ff_hot |
 | Read-sense current after 3 us of searches | 1 uA | 0.015 uA (ff_hot) | schematic | rbl_idle, ff_hot |
-| DMLSA match trip below the ML ceiling (project rows) | above 0 mV, goal 4 sigma | 11.4 to 24.3 mV; 1.9 sigma at sf, 1.0 V, 85 C, open | extracted | dmlsa_margin, ss and sf at 1.0 V, -20 C and 85 C, 50 samples each |
-| Match time per fF on node d (project row) | 0.1 ns/fF | 0.131 to 0.167 ns/fF, open | extracted | dmlsa_dload, ss and sf at 1.0 V, -20 C and 85 C |
-| Model search time against the core | 10% | 2.97 to 4.82% (worst fs_cold) | model against extracted | model, five corners (build/run/model_final_CORNER) |
-| Model search time (project row) | 3.0 ns | 2.36 ns | model | model, ss_cold (build/run/model_final_ss_cold) |
-| Priority encoder testbench and reset test | 0 failures, 0 unknown outputs | 0 and 0, 984 checks on each netlist | RTL and gate netlist | logic_bench (build/run/logic_bench) |
-| Routed encoder | 0 violations, no negative slack | 0 violations; setup slack 2.28 ns (slow), 3.29 ns (fast); hold slack 0.264 ns (slow), 0.104 ns (fast), 5% derate | routed | logic_flow (build/run/logic_flow) |
-| Drawn core: DRC, LVS, core_function and faults | clean, matched, 0 errors | SIGNOFF PASS | extracted | `signoff run signoff/moucam_core.toml` (build/run/s9_signoff_core_a), five corners |
+| DMLSA match trip below the ML ceiling (project rows) | above 0 mV, goal 4 sigma | 9.3 to 21.6 mV; 1.5 sigma at sf, 1.0 V, 85 C, 3.4 at ss, 1.0 V, 85 C and 3.9 at sf, 1.0 V, -20 C, open | extracted | dmlsa_margin, ss and sf at 1.0 V, -20 C and 85 C, 50 samples each |
+| Match time per fF on node d (project row) | 0.1 ns/fF | 0.131 to 0.166 ns/fF, open | extracted | dmlsa_dload, ss and sf at 1.0 V, -20 C and 85 C |
+| Model search time against the core | 10% | 0.17 to 8.12% (worst fs_cold) | model against extracted | model, five corners |
+| Model search time against the whole macro (project row) | 10% | 1.35 to 8.81% (worst fs_cold) | model against extracted | model_macro, five corners |
+| Model search time (project row) | 3.0 ns | 2.36 ns | model | model, ss_cold |
+| Priority encoder testbench and reset test | 0 failures, 0 unknown outputs | 0 and 0, 984 checks on each netlist | RTL and gate netlist | logic_bench |
+| Routed encoder | 0 violations, no negative slack | 0 violations; setup slack 2.28 ns (slow), 3.29 ns (fast); hold slack 0.264 ns (slow), 0.104 ns (fast), 5% derate | routed | logic_flow |
+| Drawn core: DRC, LVS, core_function and faults | clean, matched, 0 errors | SIGNOFF PASS | extracted | `signoff run signoff/moucam_core.toml` (build/run/b16_signoff_core), five corners |
 
-The core testbench at the ten points (search time from SEARCH_EN to MM at the encoder input, worst of a full match, a far single-bit mismatch and a near one, each following a search with the opposite result; runs build/run/s9_core_CORNER, which the sign-off run repeated):
+The core testbench at the ten points (search time from SEARCH_EN to MM at the encoder input, worst of a full match, a far single-bit mismatch and a near one, each following a search with the opposite result):
 
 | Corner | Temp (C) | Search time (ns) | V_K on SML (mV) | V_D on ML (mV) | Residual (uA) | SP peak, far-bit mismatch (mV) |
 |---|---|---|---|---|---|---|
-| tt, 1.2 V | -20, 85 | 1.21, 1.43 | 447, 508 | 615, 684 | 0.03, 0.06 | 112, 48 |
-| ss, 1.0 V | -20, 85 | 2.43, 2.65 | 300, 350 | 417, 481 | 0.04, 0.06 | 170, 120 |
-| ff, 1.32 V | -20, 85 | 0.83, 1.03 | 560, 628 | 753, 826 | 0.04, 0.12 | 66, 37 |
-| sf, 1.0 V | -20, 85 | 2.24, 2.69 | 336, 394 | 452, 523 | 0.04, 0.08 | 97, 31 |
-| fs, 1.0 V | -20, 85 | 1.68, 1.80 | 319, 374 | 468, 533 | 0.04, 0.07 | 165, 107 |
+| tt, 1.2 V | -20, 85 | 1.25, 1.46 | 447, 508 | 615, 684 | 0.03, 0.06 | 112, 49 |
+| ss, 1.0 V | -20, 85 | 2.50, 2.71 | 300, 350 | 417, 481 | 0.04, 0.06 | 170, 120 |
+| ff, 1.32 V | -20, 85 | 0.86, 1.06 | 560, 628 | 754, 826 | 0.04, 0.12 | 66, 38 |
+| sf, 1.0 V | -20, 85 | 2.31, 2.75 | 336, 394 | 452, 523 | 0.04, 0.08 | 97, 31 |
+| fs, 1.0 V | -20, 85 | 1.74, 1.86 | 319, 373 | 468, 533 | 0.04, 0.07 | 165, 108 |
 
-The cell write margin figures are means of 221.1 mV (sigma 17.2 mV) at ss_cold and 186.3 mV (sigma 17.3 mV) at sf_cold. `make crossings` at the five supply and temperature crossings found no failure (see the note on crossings).
+The cell write margin figures are means of 221.1 mV (sigma 17.2 mV) at ss_cold and 186.3 mV (sigma 17.3 mV) at sf_cold. `make crossings` at the five supply and temperature crossings found no failure (see the note on crossings); it has not been rerun since the testbenches took the array's control-line loads.
 
 ## Run times
 
-The sign-off run of `signoff/moucam.toml` above took 41 min on 8 cores with 6 jobs (242 min of CPU), and `signoff/moucam_core.toml` 6 min with 2 jobs. A clean-clone run of `.ci/run` on 2026-12-23 (8 cores, empty HOME, commit bc9716b), which runs the 127 unit tests and both configurations, took 2415 s (40.3 min, over the specification's aim of 30 minutes) and ended with SIGNOFF OPEN for moucam, every open item in `signoff/pending`, and SIGNOFF PASS for moucam_core. The run before the model and the encoder flow were added took 1834 s. The model testbench adds about 1.5 min of CPU at each of the five corners (block testbenches and the core deck), the OpenROAD flow about 1 min, and the three planted faults of `signoff/moucam.toml` 187 s. The model agreed within 2.97 to 4.82% and the encoder's figures were those of the Results table, and the faults were all caught (3 of 3 in moucam, 2 of 2 in moucam_core).
+The sign-off run of `signoff/moucam.toml` above took 49 min on 8 cores with 8 jobs (295 min of CPU), with `make datasheet` sharing the machine for part of it, and `signoff/moucam_core.toml` 2 min. The three planted faults of `signoff/moucam.toml` were all caught, in 278 s, and those of `signoff/moucam_core.toml` too. A clean-clone run of `.ci/run` on 2026-12-23 (8 cores, empty HOME, commit ffafe61), before the whole-macro model testbench was added, took 2235 s (37.3 min, over the specification's aim of 30 minutes). The whole-macro model testbench adds 451 to 581 s of ngspice analysis at each of the five corners.
 
-One ngspice run uses one thread. These are ngspice's analysis times from the sign-off run, with six runs sharing the machine.
+One ngspice run uses one thread. These are ngspice's analysis times from the sign-off run, with eight runs sharing the machine.
 
 | Testbench | Corner | CPU time (s) |
 |---|---|---|
-| macro | tt | 1625 |
-| macro | ss_cold, ff_hot, sf_cold, fs_cold | 1394, 1600, 1487, 1488 |
-| energy | tt | 437 |
-| startup | each corner | 100 to 131 |
-| core | each point | 31 to 52 |
+| macro | tt | 1735 |
+| macro | ss_cold, ff_hot, sf_cold, fs_cold | 1543, 1738, 1626, 1579 |
+| energy | tt | 576 |
+| startup | each corner | 130 to 161 |
+| core | each point and sample | 27 to 61 |
+| model_macro, whole-macro deck | each corner | 451 to 581 |
 
 ## Documents
 

@@ -72,12 +72,15 @@ Every operation (write, read or search) takes one 10 ns cycle. Times are from th
 | 0.8 | MLRST rises, and PRE_N falls if the last cycle released it |
 | 2.5 | MLRST falls and SL and SLB have settled. PRE_N rises in a write or read cycle only |
 | 3.0 | SEARCH_EN rises (search), WL[w] and WE rise (write), or RWL[w] rises (read) |
-| 6.0 | every word has decided (3.0 ns limit), WL, WE and RWL fall, and Q is valid |
+| 6.0 | WL, WE and RWL fall, and Q is valid |
 | 10.0 | the next CLK edge brings the result of the search to ADDR, HIT and MULTI_HIT |
+
+MM of every word is final within 3.0 ns of SEARCH_EN crossing half VDD, before the next CLK edge. Through the macro testbench's driver SEARCH_EN crosses half VDD about 0.2 ns after its 3.0 ns source edge at ss_cold and fs_cold, so at the slowest points MM can still be moving at 6.0 ns.
 
 These rules keep the macro correct and its energy low:
 
 - SEARCH_EN must fall before MLRST rises. If a reset overlaps SEARCH_EN, the words hold sensing off until MLRST falls and then search at once. The startup testbench covers that case.
+- MLRST must fall at least 0.5 ns before SEARCH_EN rises, counted between the source edges. The search times below assume that 0.5 ns and the core testbench's driver, one 1.2/0.6 um inverter from 80 ps source edges, with which MLRST crosses half VDD 0.26 ns (ss_cold) to 0.36 ns (fs_cold) before SEARCH_EN. With 1.0 ns between the edges the search is 12 ps faster at ss_cold, and with 0.25 ns it is 0.23 ns slower, because SENB's gate waits for MLRST to finish falling across the array (note on the search waiting for the MLRSTB line).
 - SD changes only at the start of the cycle, and SL and SLB stay static between searches, so only the key bits that change draw search-line energy.
 - D changes only at 0 ns, while WL is low, which gives every write 4 ns of hold.
 - PRE_N is released only in write and read cycles. A bitline or read bitline left floating through a long run of searches drifts and draws current in the read sense.
@@ -97,69 +100,70 @@ The corners of the sign-off are tt (1.2 V, 27 C), ss_cold (ss, 1.0 V, -20 C), ff
 
 ### Characteristics
 
-"Extracted" means that every word's core (the DMLSA, its reset and hold stage and bits 0 to 3) is the netlist extracted from the drawn core with capacitance only, and bits 4 to 15 and the periphery are schematic transistors with the extracted wire loads. "Schematic" means transistors with junction areas and estimated wires. The runs are `signoff run signoff/moucam.toml --out build/run/s9_signoff` and `signoff run signoff/moucam_core.toml --out build/run/s9_signoff_core_a`, both of 2026-12-23 on the design as committed, and the `make datasheet` runs named below. A row marked unmet is on the open list (`signoff/pending`) and is given with its best figure.
+"Extracted" means that every word's core (the DMLSA, its reset and hold stage and bits 0 to 3) is the netlist extracted from the drawn core with capacitance only, and bits 4 to 15 and the periphery are schematic transistors with the extracted wire loads. "Schematic" means transistors with junction areas and estimated wires. The runs are `signoff run signoff/moucam.toml --out build/run/b16_signoff` and `signoff run signoff/moucam_core.toml --out build/run/b16_signoff_core`, both of 2026-12-24 on the design as committed, and the `make datasheet` runs named below. A row marked unmet is on the open list (`signoff/pending`) and is given with its best figure.
 
 | Parameter | Limit | Result | Corner | Netlist | Run |
 |---|---|---|---|---|---|
-| Whole macro: write, read back, full match, single-bit mismatch at every bit, no hit | 0 errors | 0 errors at every corner | five corners | extracted | s9_signoff, macro testbench |
-| Search time, SEARCH_EN to MM at the encoder input, worst of match and single-bit mismatch | at most 3.0 ns | 2.69 ns | sf, 1.0 V, 85 C (worst of ten points) | extracted | s9_signoff, core testbench |
-| Search time, stretch | at most 2.2 ns | unmet: 2.24 to 2.69 ns at the four 1.0 V points of ss and sf | ss and sf, 1.0 V, -20 C and 85 C | extracted | s9_signoff, core testbench |
-| Search energy, macro energy per search / 256, search-line drivers included, random pattern | at most 7 fJ/bit/search | unmet: 11.19 fJ/bit/search (2865 fJ a search) | tt | extracted | s9_signoff and datasheet_energy, energy testbench |
-| Search energy, stretch | at most 3 fJ/bit/search | unmet: 11.19 fJ/bit/search | tt | extracted | s9_signoff, energy testbench |
-| Residual supply current of one word, 2 ns after its decision, worst of match and mismatch | at most 2 uA | 0.12 uA | ff_hot | extracted | s9_signoff, core testbench |
-| Self-disable holds: edges of SEARCH, SP or MISMATCH between the decision and the next reset | 0 | 0 at every corner | five corners | extracted | s9_signoff, core testbench |
-| Start-up with the sense latch set wrong, then a reset that overlaps SEARCH_EN | 0 errors | 0 at every corner | five corners | extracted | s9_signoff, startup testbench |
-| Wrong decisions on match and single-bit mismatch over 50 mismatch samples at each end | 0 | unmet: 0 of 50 samples at -20 C, 1 of 50 at 85 C (sample 41, two matches decided late) | ss, 1.0 V, -20 C and 85 C | extracted | s9_signoff, core testbench |
-| Cell write margin, mean less 4 sigma of 50 samples | at least 100 mV | 152 mV (ss), 117 mV (sf) | ss_cold, sf_cold | schematic | s9_signoff, cell_write testbench |
-| Lowest read-bitline level over 3 us of searches only | at least 1.19 V | 1.320 V | ff_hot | schematic | s9_signoff, rbl_idle testbench |
-| Read-sense supply current after 3 us of searches only | at most 1 uA | 0.015 uA | ff_hot | schematic | s9_signoff, rbl_idle testbench |
-| DMLSA match trip below the ML ceiling, mean of 50 samples (project row) | above 0 mV | 11.4 to 24.3 mV | ss and sf, 1.0 V, -20 C and 85 C | extracted | s9_signoff, dmlsa_margin testbench |
-| The same gap in sigmas of its spread (project goal) | at least 4 | unmet: 1.9 at sf, 1.0 V, 85 C, and 4.1 to 5.8 at the other three points | ss and sf, 1.0 V, -20 C and 85 C | extracted | s9_signoff, dmlsa_margin testbench |
-| Change of the match time for 1 fF added on node d (project row) | at most 0.1 ns/fF | unmet: 0.131 to 0.167 ns/fF | ss and sf, 1.0 V, -20 C and 85 C | extracted | s9_signoff, dmlsa_dload testbench |
-| Model search time against the core testbench, worst of match, far-bit and near-bit mismatch | at most 10% | 2.97 to 4.82% (fs_cold worst) | five corners | model against extracted | model_final_CORNER, model testbench |
-| Model search time (project row) | at most 3.0 ns | 2.36 ns | ss_cold | model | model_final_ss_cold, model testbench |
+| Whole macro: write, read back, full match, single-bit mismatch at every bit, no hit | 0 errors | 0 errors at every corner | five corners | extracted | b16_signoff, macro testbench |
+| Search time, SEARCH_EN to MM at the encoder input, worst of match and single-bit mismatch | at most 3.0 ns | 2.75 ns | sf, 1.0 V, 85 C (worst of ten points) | extracted | b16_signoff, core testbench |
+| Search time, stretch | at most 2.2 ns | unmet: 2.31 to 2.75 ns at the four 1.0 V points of ss and sf | ss and sf, 1.0 V, -20 C and 85 C | extracted | b16_signoff, core testbench |
+| Search energy, macro energy per search / 256, search-line drivers included, random pattern | at most 7 fJ/bit/search | unmet: 11.39 fJ/bit/search (2915 fJ a search) | tt | extracted | b16_signoff and datasheet_energy, energy testbench |
+| Search energy, stretch | at most 3 fJ/bit/search | unmet: 11.39 fJ/bit/search | tt | extracted | b16_signoff, energy testbench |
+| Residual supply current of one word, 2 ns after its decision, worst of match and mismatch | at most 2 uA | 0.12 uA | ff_hot | extracted | b16_signoff, core testbench |
+| Self-disable holds: edges of SEARCH, SP or MISMATCH between the decision and the next reset | 0 | 0 at every corner | five corners | extracted | b16_signoff, core testbench |
+| Start-up with the sense latch set wrong, then a reset that overlaps SEARCH_EN | 0 errors | 0 at every corner | five corners | extracted | b16_signoff, startup testbench |
+| Wrong decisions on match and single-bit mismatch over 50 mismatch samples at each end | 0 | unmet: 0 of 50 samples at -20 C, 7 of 50 at 85 C (two matches decided late in each) | ss, 1.0 V, -20 C and 85 C | extracted | b16_signoff, core testbench |
+| Cell write margin, mean less 4 sigma of 50 samples | at least 100 mV | 152 mV (ss), 117 mV (sf) | ss_cold, sf_cold | schematic | b16_signoff, cell_write testbench |
+| Lowest read-bitline level over 3 us of searches only | at least 1.19 V | 1.320 V | ff_hot | schematic | b16_signoff, rbl_idle testbench |
+| Read-sense supply current after 3 us of searches only | at most 1 uA | 0.015 uA | ff_hot | schematic | b16_signoff, rbl_idle testbench |
+| DMLSA match trip below the ML ceiling, mean of 50 samples (project row) | above 0 mV | 9.3 to 21.6 mV | ss and sf, 1.0 V, -20 C and 85 C | extracted | b16_signoff, dmlsa_margin testbench |
+| The same gap in sigmas of its spread (project goal) | at least 4 | unmet: 1.5 at sf, 1.0 V, 85 C, 3.4 at ss, 1.0 V, 85 C and 3.9 at sf, 1.0 V, -20 C; 5.2 at ss, 1.0 V, -20 C | ss and sf, 1.0 V, -20 C and 85 C | extracted | b16_signoff, dmlsa_margin testbench |
+| Change of the match time for 1 fF added on node d (project row) | at most 0.1 ns/fF | unmet: 0.131 to 0.166 ns/fF | ss and sf, 1.0 V, -20 C and 85 C | extracted | b16_signoff, dmlsa_dload testbench |
+| Model search time against the core testbench, worst of match, far-bit and near-bit mismatch | at most 10% | 0.17 to 8.12% (fs_cold worst) | five corners | model against extracted | b16_signoff, model testbench |
+| Model search time against the whole macro, worst of match and single-bit mismatch (project row) | at most 10% | 1.35 to 8.81% (fs_cold worst) | five corners | model against extracted | b16_signoff, model_macro testbench |
+| Model search time (project row) | at most 3.0 ns | 2.36 ns | ss_cold | model | b16_signoff, model testbench |
 | Priority encoder: wrong outputs, and unknown outputs after reset | 0 and 0 | 0 and 0 (984 checks on each of the RTL and the gate netlist) | none | RTL and gate netlist | logic_bench |
 | Routed encoder: route violations, and setup and hold slack with a 5% derate | 0, at least 0 ns | 0; setup 2.28 ns (slow) and 3.29 ns (fast), hold 0.264 ns (slow) and 0.104 ns (fast) | slow_1p08V_125C, fast_1p32V_m40C | routed | logic_flow |
-| Drawn core: DRC, LVS, core testbench and planted faults | clean, matched, 0 errors, faults caught | SIGNOFF PASS | five corners | extracted | s9_signoff_core_a |
+| Drawn core: DRC, LVS, core testbench and planted faults | clean, matched, 0 errors, faults caught | SIGNOFF PASS | five corners | extracted | b16_signoff_core |
 
-The whole-macro row is specified on schematic transistors and was run with the extracted core in every word. The rbl_idle testbench holds one column of sixteen schematic cells, with the match lines held by testbench devices in place of a DMLSA. The 1 of 50 samples that misses at 85 C decides both of its matches right but settles MM 3.02 ns after SEARCH_EN, past the 6.0 ns point of the cycle, so each counts as wrong. The search energy is over its limit because the drawn core's wires toggle in every word (MISMATCH, SEARCH, KP, SEN and the sense amplifier's share of ML and SML). The schematic core with the sizes of the previous sizing attempt came to 7.84 fJ/bit/search (build/run/s8_energy_split). The sign-off run of `signoff/moucam.toml` ended with SIGNOFF FAIL, because the d-load row and the gap goal had not yet been put on the open list. Every figure that failed is on it now, and the clean-clone CI run of the same day ended with SIGNOFF OPEN.
+The whole-macro row is specified on schematic transistors and was run with the extracted core in every word. The rbl_idle testbench holds one column of sixteen schematic cells, with the match lines held by testbench devices in place of a DMLSA. The 7 of 50 samples that miss at 85 C decide both of their matches right but settle MM 2.89 to 2.99 ns after SEARCH_EN, within the 3.0 ns search time but past the testbench's 6.0 ns point, so each counts as wrong. The search energy is over its limit because the drawn core's wires toggle in every word (MISMATCH, SEARCH, KP, SEN and the sense amplifier's share of ML and SML). The schematic core with the sizes of the previous sizing attempt came to 7.84 fJ/bit/search (build/run/s8_energy_split). The sign-off run of `signoff/moucam.toml` ended with SIGNOFF FAIL, because the gap goals at ss, 1.0 V, 85 C and sf, 1.0 V, -20 C had not yet been put on the open list. Every figure that failed is on it now.
 
 ### Search time against supply
 
 ![Search time against supply and corner](datasheet_search_time.png)
 
-The core testbench places one word with its search-line drivers and write drivers, and loads MM with the encoder gates of its heaviest input and their wire. It writes the word and then searches a single-bit mismatch at bit 0, a full match, a mismatch at bit 15 (the farthest from the DMLSA), a full match and a mismatch at bit 0, so that every judged search follows one with the opposite result. The search time is the worst of the four judged searches, from SEARCH_EN at half VDD to MM at half VDD at the encoder input.
+The core testbench places one word with its search-line drivers and write drivers and moucam_ctrl, loads MLRST, MLRSTB, SEN and SENB with the other fifteen words and the lines' wire, and loads MM with the encoder gates of its heaviest input and their wire. MLRST and SEARCH_EN come through one 1.2/0.6 um inverter from 80 ps source edges, MLRST's 0.5 ns before SEARCH_EN's. It writes the word and then searches a single-bit mismatch at bit 0, a full match, a mismatch at bit 15 (the farthest from the DMLSA), a full match and a mismatch at bit 0, so that every judged search follows one with the opposite result. The search time is the worst of the four judged searches, from SEARCH_EN at half VDD to MM at half VDD at the encoder input.
 
-`make datasheet` ran it at each process at 1.0, 1.2 and 1.32 V and at -20 C and 85 C on the extracted core, on 2026-12-23 (runs build/run/datasheet_core_tt, datasheet_core_ss_cold, datasheet_core_ff_hot, datasheet_core_sf_cold and datasheet_core_fs_cold). Every one of the 30 points decided every search right, with no extra edge after a decision, and left at most 0.12 uA flowing in the word (ff, 1.32 V, 85 C). The points of the five sign-off corners give the same figures as the sign-off run.
+`make datasheet` ran it at each process at 1.0, 1.2 and 1.32 V and at -20 C and 85 C on the extracted core, on 2026-12-24 (runs build/run/datasheet_core_tt, datasheet_core_ss_cold, datasheet_core_ff_hot, datasheet_core_sf_cold and datasheet_core_fs_cold). Every one of the 30 points decided every search right, with no extra edge after a decision, and left at most 0.12 uA flowing in the word (ff, 1.32 V, 85 C).
 
 | Process | Temp (C) | 1.0 V (ns) | 1.2 V (ns) | 1.32 V (ns) |
 |---|---|---|---|---|
-| tt | -20 | 1.83 | 1.21 | 1.01 |
-| tt | 85 | 2.04 | 1.43 | 1.22 |
-| ss | -20 | 2.43 | 1.48 | 1.21 |
-| ss | 85 | 2.65 | 1.73 | 1.44 |
-| ff | -20 | 1.40 | 0.97 | 0.83 |
-| ff | 85 | 1.61 | 1.19 | 1.03 |
-| sf | -20 | 2.24 | 1.41 | 1.16 |
-| sf | 85 | 2.69 | 1.78 | 1.49 |
-| fs | -20 | 1.68 | 1.11 | 0.93 |
-| fs | 85 | 1.80 | 1.27 | 1.09 |
+| tt | -20 | 1.90 | 1.25 | 1.04 |
+| tt | 85 | 2.09 | 1.46 | 1.25 |
+| ss | -20 | 2.50 | 1.53 | 1.24 |
+| ss | 85 | 2.71 | 1.78 | 1.48 |
+| ff | -20 | 1.45 | 1.01 | 0.86 |
+| ff | 85 | 1.65 | 1.22 | 1.06 |
+| sf | -20 | 2.31 | 1.45 | 1.19 |
+| sf | 85 | 2.75 | 1.82 | 1.52 |
+| fs | -20 | 1.74 | 1.15 | 0.96 |
+| fs | 85 | 1.86 | 1.31 | 1.12 |
 
-The search is slowest at the low supply and hot, where the NMOS charge path is weakest and the match trip lies closest to ML's ceiling. Above 1.0 V every point also meets the 2.2 ns stretch. If your supply can sag to 1.0 V, budget 2.7 ns from SEARCH_EN to a valid MM.
+The search is slowest at the low supply and hot, where the NMOS charge path is weakest and the match trip lies closest to ML's ceiling. Above 1.0 V every point also meets the 2.2 ns stretch. The testbench puts the other fifteen words on the control lines as their measured pin capacitance, which leaves out up to 14 ps of the whole array's Miller charge (note on the search waiting for the MLRSTB line). If your supply can sag to 1.0 V, budget 2.8 ns from SEARCH_EN to a valid MM.
 
 ### Search energy
 
 ![Search energy split](datasheet_energy.png)
 
-The energy testbench sets a random pattern in the whole macro, with the extracted core in every word, keeps PRE_N low, discards one warm-up search and averages six random keys over whole 10 ns cycles at tt (1.2 V, 27 C). It counts the macro's own supply and the charge that flows into its input pins, and leaves out the switching of the testbench's own drivers (59 fJ a search more). `make datasheet` ran it on 2026-12-23 (run build/run/datasheet_energy), and it gave the sign-off figure again.
+The energy testbench sets a random pattern in the whole macro, with the extracted core in every word, keeps PRE_N low, discards one warm-up search and averages six random keys over whole 10 ns cycles at tt (1.2 V, 27 C). It counts the macro's own supply and the charge that flows into its input pins, and leaves out the switching of the testbench's own drivers (59 fJ a search more). `make datasheet` ran it on 2026-12-24 (run build/run/datasheet_energy).
 
 | Part | Energy (fJ per search) |
 |---|---|
-| Search-line drivers and the SD pins | 544 |
-| Search control, its SEN, SENB and MLRSTB lines, and the MLRST and SEARCH_EN pins | 356 |
+| Search-line drivers and the SD pins | 543 |
+| Search control, its SEN, SENB and MLRSTB lines, and the MLRST and SEARCH_EN pins | 397 |
 | Encoder, its clock and the CLK, EN and RST_N pins | 222 |
-| 16 words: ML and SML, the DMLSA nodes, the pair and sinks, the reset devices, the hold stages | 1743 |
-| Total | 2865 (11.19 fJ/bit/search, against a limit of 1792 fJ or 7 fJ/bit/search) |
+| 16 words: ML and SML, the DMLSA nodes, the pair and sinks, the reset devices, the hold stages | 1753 |
+| Total | 2915 (11.39 fJ/bit/search, against a limit of 1792 fJ or 7 fJ/bit/search) |
 
 Each part is VDD times the charge through the pull-ups of its devices. In the extracted core the devices carry the extractor's names, so the testbench gives the sixteen words as one part, the total less the other three. No testbench splits the words' part on the extracted core. On the schematic core the energy_split testbench gives that split, and the notes on periphery energy and DMLSA sizing give its earlier figures.
 
@@ -169,13 +173,13 @@ Each part is VDD times the charge through the pull-ups of its devices. In the ex
 
 The figure shows the word of the core testbench at ss, 1.0 V, -20 C, in the first judged full match (left) and the mismatch at bit 15 (right), from a rerun of that point with its waveforms written out (run build/run/datasheet_wave, made by `make datasheet` from build/run/datasheet_core_ss_cold). Time runs from SEARCH_EN at half VDD.
 
-In the full match, ML rises towards its ceiling while SML stays within 19 mV of VSS. Once ML passes the match trip (V_D, 417 mV), MP2 is cut off, node d falls, SP rises at 1.97 ns and turns the search off, and MM falls at the encoder input at 2.43 ns. KP sags to about 0.8 V while its sink conducts, stays above the MISMATCH inverter's trip, and returns once the search is off. In the mismatch at bit 15, SML follows ML through the one closed switch. At 300 mV on SML (V_K) KP falls through the MISMATCH inverter's trip, MISMATCH rises at 1.87 ns, holds SP down and turns the search off, and MM rises at 2.24 ns. SP peaks at 170 mV in this race, against the 500 mV at which the testbench counts a wrong decision. After either decision the charge path stays off until the next reset, so ML and SML level off below their ceiling.
+In the full match, ML rises towards its ceiling while SML stays within 20 mV of VSS. Once ML passes the match trip (V_D, 417 mV), MP2 is cut off, node d falls, SP rises at 2.03 ns and turns the search off, and MM falls at the encoder input at 2.50 ns. KP sags to about 0.8 V while its sink conducts, stays above the MISMATCH inverter's trip, and returns once the search is off. In the mismatch at bit 15, SML follows ML through the one closed switch. At 300 mV on SML (V_K) KP falls through the MISMATCH inverter's trip, MISMATCH rises at 1.94 ns, holds SP down and turns the search off, and MM rises at 2.30 ns. SP peaks at 170 mV in this race, against the 500 mV at which the testbench counts a wrong decision. After either decision the charge path stays off until the next reset, so ML and SML level off below their ceiling.
 
 ### Mismatch samples
 
 ![Search time over the mismatch samples](datasheet_samples.png)
 
-The figure shows the search time of each of the 100 mismatch samples of the sign-off run (run build/run/s9_signoff, core testbench, ss, 1.0 V, 50 samples at -20 C and 50 at 85 C, extracted core), read from each sample's log. At -20 C every sample decided right, in 2.18 to 2.74 ns. At 85 C the search time runs from 2.39 to 3.02 ns, and sample 41 decided both of its matches right but late, with MM settling 3.02 ns after SEARCH_EN. The testbench takes every decision as final at the 6.0 ns point of the cycle, which the SEARCH_EN driver's delay puts about 2.8 ns after the SEARCH_EN crossing, so that sample counts two wrong decisions and the row is unmet. Its match trip lies closest to its ML ceiling, which is the margin that the gap rows measure (4.1 sigma of the spread at ss, 1.0 V, 85 C and 1.9 sigma at sf, 1.0 V, 85 C).
+The figure shows the search time of each of the 100 mismatch samples of the sign-off run (run build/run/b16_signoff, core testbench, ss, 1.0 V, 50 samples at -20 C and 50 at 85 C, extracted core), read from each sample's log. At -20 C every sample decided right, in 2.38 to 2.74 ns. At 85 C the search time runs from 2.57 to 2.99 ns, and seven samples decided both of their matches right but late, with MM settling 2.89 to 2.99 ns after SEARCH_EN. The testbench takes every decision as final at the 6.0 ns point of the cycle, which the SEARCH_EN driver's delay puts about 2.86 ns after the SEARCH_EN crossing, so each of those samples counts two wrong decisions and the row is unmet. The gap rows measure the margin between the match trip and the ML ceiling over the samples (3.4 sigma of the spread at ss, 1.0 V, 85 C and 1.5 sigma at sf, 1.0 V, 85 C).
 
 ## Changes to the published technique
 
@@ -200,15 +204,15 @@ The design has changed further since its first cut. Each of these changes moves 
 | The match side is a node d, fed by MP2 against its own sink, and SP is a NOR of MISMATCH and d, where the published pair charges KP and SP directly (section II.C) | d falls as soon as ML cuts MP2 off, so a match is decided at a defined level of ML, below its ceiling. |
 | The latch device MN3 has its own foot, gated by SEN | The latch opens during the reset, so the KP reset no longer fights MN3 in every mismatching word, which had cost 269 fJ a search. |
 | The reset clears SP through a device gated by SENB instead of MLRST | In a reset that overlaps SEARCH_EN after a latched match, clearing SP before SENB had risen let SEARCH pulse for about 0.15 ns, and the word drew up to 127 uA. |
-| ML and SML run 1.72 um apart in the cell with RWL between them, held low through every search, in place of the planned VSS track | In a full match SML floats beside the rising ML, and two lines at minimum space would couple enough to lift SML towards the mismatch trip. The drawn coupling is 0.044 fF a bit, and SML peaks at 19 to 57 mV in a full match (294 mV at ff, 1.32 V, against a mismatch trip of 560 mV or more). |
+| ML and SML run 1.72 um apart in the cell with RWL between them, held low through every search, in place of the planned VSS track | In a full match SML floats beside the rising ML, and two lines at minimum space would couple enough to lift SML towards the mismatch trip. The drawn coupling is 0.044 fF a bit, and SML peaks at 20 to 60 mV in a full match (294 mV at ff, 1.32 V, against a mismatch trip of 560 mV or more). |
 
-The figures in the two tables above, other than the last row's, were measured on the schematic core while it was being sized, and their runs are named in the design notes: published-cell headroom (the NMOS pass gate), DMLSA sizing (the shared tail, attempt 4), KP reset crowbar (the latch foot) and search pulse after a latched match (the SP clear). The last row's coupling and SML peaks are from the extracted core (core layout note, and the core testbench of build/run/s9_signoff).
+The figures in the two tables above, other than the last row's, were measured on the schematic core while it was being sized, and their runs are named in the design notes: published-cell headroom (the NMOS pass gate), DMLSA sizing (the shared tail, attempt 4), KP reset crowbar (the latch foot) and search pulse after a latched match (the SP clear). The last row's coupling and SML peaks are from the extracted core (core layout note, and the core testbench of build/run/b16_signoff).
 
 ## Layout
 
 ![Drawn core](moucam_core.png)
 
-The drawn part of the macro is the core of one word, `moucam_core`: the DMLSA, its match-line reset, the hold stage and bits 0 to 3. It measures 39.79 um by 4.94 um (221.66 um²), at the word pitch set by the cell (4.32 um by 4.94 um), so words can stack into an array. `make layout` draws it in Magic from the kit's device generators, and `make picture` draws the picture above. The drawn core passes DRC and LVS, and its extracted netlist passes the core testbench at the five corners (build/run/s9_signoff_core_a, SIGNOFF PASS). The same run catches both planted faults, the d sink's long device drawn at 5 um and a via left out of the latch inverter's strap. The array, the column periphery, the search control and the encoder are not drawn.
+The drawn part of the macro is the core of one word, `moucam_core`: the DMLSA, its match-line reset, the hold stage and bits 0 to 3. It measures 39.79 um by 4.94 um (221.66 um²), at the word pitch set by the cell (4.32 um by 4.94 um), so words can stack into an array. `make layout` draws it in Magic from the kit's device generators, and `make picture` draws the picture above. The drawn core passes DRC and LVS, and its extracted netlist passes the core testbench at the five corners (build/run/b16_signoff_core, SIGNOFF PASS). The same run catches both planted faults, the d sink's long device drawn at 5 um and a via left out of the latch inverter's strap. The array, the column periphery, the search control and the encoder are not drawn.
 
 Note that the sensing pair is not drawn as a matched pair. MP2 and MP3 sit 2.04 um apart in mirrored orientation with their two tail switches between them, because gathering the KP devices beside MP3 shortened the mismatch decision more than the pair's placement would help. The mismatch samples hold each device's own variation but no gradient across the pair, so this remains on the open list.
 
@@ -231,26 +235,26 @@ python -c 'import moucam.model as m; print(m.search(word, vdd=1.0, corner="ss", 
 | energy_fj | energy of the search, in fJ |
 | p_wrong | probability of a wrong decision |
 
-The model's search time is the sum of four stages (the SEARCH gate, the charge of ML and SML to the trip levels, the regeneration of d or KP, and the MM stage into the encoder load), each node following C(V) dV/dt = I(V) with currents and capacitances taken from DC and AC block testbenches on the extracted core. Its energy is the sum of the budget lines, each a capacitance and a swing at VDD. The probability of a wrong decision is a normal tail on the match trip's gap below the ML ceiling and on the far-bit race, with the spread taken from the 50 mismatch samples of the dmlsa_margin testbench at ss and sf, 1.0 V, so away from those points it is an estimate. The model testbench reruns the block testbenches at each corner, fits the model to them, and compares it with the core testbench run on the same netlist. Its search time agreed within 2.97% (ss_cold), 3.70% (tt), 4.02% (sf_cold), 4.42% (ff_hot) and 4.82% (fs_cold), worst of the match, the far-bit and the near-bit mismatch (runs build/run/model_final_CORNER, 2026-12-23). The table that the module-level `search()` reads, `moucam/params.csv`, is written by `make model-params` from the block testbenches at every process, at 1.0, 1.2 and 1.32 V and at -20, 27 and 85 C.
+The model's search time is the sum of four stages (the SEARCH gate, the charge of ML and SML to the trip levels, the regeneration of d or KP, and the MM stage into the encoder load), each node following C(V) dV/dt = I(V) with currents and capacitances taken from DC and AC block testbenches on the extracted core. Its energy is the sum of the budget lines, each a capacitance and a swing at VDD. The probability of a wrong decision is a normal tail on the match trip's gap below the ML ceiling and on the far-bit race, with the spread taken from the 50 mismatch samples of the dmlsa_margin testbench at ss and sf, 1.0 V, so away from those points it is an estimate. The model testbench reruns the block testbenches at each corner, fits the model to them, and compares it with the core testbench run on the same netlist, and a second testbench compares it with the whole macro. Its search time agreed with the core testbench within 0.17% (tt), 1.70% (ff_hot), 2.20% (sf_cold), 5.60% (ss_cold) and 8.12% (fs_cold), worst of the match, the far-bit and the near-bit mismatch, and with the whole macro within 1.35% (tt), 1.66% (sf_cold), 2.37% (ff_hot), 5.98% (ss_cold) and 8.81% (fs_cold), worst of the match and the single-bit mismatch (run build/run/b16_signoff, 2026-12-24). The model is faster than the circuit at the slow-PMOS corners. The table that the module-level `search()` reads, `moucam/params.csv`, is written by `make model-params` from the block testbenches at every process, at 1.0, 1.2 and 1.32 V and at -20, 27 and 85 C.
 
 The model raises ValueError, naming the valid range, for an unknown process, a supply or temperature outside the ranges above, or a word or address that is not an integer in range.
 
 ## Logic
 
-The priority encoder is written in SystemVerilog (`rtl/moucam_encoder.sv`) and synthesised to sg13g2_stdcell by `make`, which also writes it as SPICE for the transistor-level testbenches. `make logic` runs its self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist, and takes the gate netlist through the kit's OpenROAD flow, timing the routed encoder at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. The testbench checks every single hit, no hit, every pair of hits, all sixteen and 256 random patterns against the Python model's encoder, with zero failures, and no output is unknown after reset (run build/run/logic_bench). The routed encoder has 114 cells besides fill in 1315 um² and no route violation, and its worst slack is 2.28 ns for setup and 0.104 ns for hold (run build/run/logic_flow). The timing assumes MM final 6.0 ns after the CLK edge and the outputs captured 2.0 ns before the next edge.
+The priority encoder is written in SystemVerilog (`rtl/moucam_encoder.sv`) and synthesised to sg13g2_stdcell by `make`, which also writes it as SPICE for the transistor-level testbenches. `make logic` runs its self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist, and takes the gate netlist through the kit's OpenROAD flow, timing the routed encoder at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. The testbench checks every single hit, no hit, every pair of hits, all sixteen and 256 random patterns against the Python model's encoder, with zero failures, and no output is unknown after reset (run build/run/logic_bench). The routed encoder has 114 cells besides fill in 1315 um² and no route violation, and its worst slack is 2.28 ns for setup and 0.104 ns for hold (run build/run/logic_flow). The timing assumes MM final 6.0 ns after the CLK edge and the outputs captured 2.0 ns before the next edge. At the slowest points MM settles up to about 0.2 ns after that (Operation), which the setup slack covers.
 
 ## How the figures were made
 
-Every figure above except the drawn core is drawn by `scripts/datasheet_plots.py` from the runs that `make datasheet` makes and from the mismatch samples of a sign-off run. The drawn core is `doc/moucam_core.png`, drawn by `make picture`. The figures in this datasheet were made on 2026-12-23 with `make datasheet JOBS=2 DATASHEET_SAMPLES_RUN=build/run/s9_signoff`, on the design as committed with them.
+Every figure above except the drawn core is drawn by `scripts/datasheet_plots.py` from the runs that `make datasheet` makes and from the mismatch samples of a sign-off run. The drawn core is `doc/moucam_core.png`, drawn by `make picture`. The figures in this datasheet were made on 2026-12-24 with `make datasheet-core JOBS=4`, `make datasheet-energy JOBS=1`, `make datasheet-wave` and `make datasheet-plots DATASHEET_SAMPLES_RUN=build/run/b16_signoff`, the steps of `make datasheet`, on the design as committed with them.
 
 | Figure | Testbench and points | Netlist | Run |
 |---|---|---|---|
 | `datasheet_search_time.png` | core, five processes at 1.0, 1.2 and 1.32 V, -20 C and 85 C, no samples | extracted | build/run/datasheet_core_tt, _ss_cold, _ff_hot, _sf_cold, _fs_cold |
 | `datasheet_energy.png` | energy, tt, no samples | extracted | build/run/datasheet_energy |
 | `datasheet_waves.png` | core, ss, 1.0 V, -20 C, rerun with its waveforms written out | extracted | build/run/datasheet_wave |
-| `datasheet_samples.png` | core, ss, 1.0 V, 50 samples at -20 C and 85 C | extracted | build/run/s9_signoff |
+| `datasheet_samples.png` | core, ss, 1.0 V, 50 samples at -20 C and 85 C | extracted | build/run/b16_signoff |
 | `moucam_core.png` | drawn core | layout | `make picture` |
 
 `make datasheet` runs the core testbench once for each corner with `signoff sim signoff/moucam.toml core --corner C --samples 0 --at vdd=1.0,1.2,1.32 --at temp=-20,85`, which sets each process's supply and temperature in place of the corner's own, then the energy testbench at tt. signoff's decks write no waveforms, so the waveform run copies the deck and the cell netlist of the ss, 1.0 V, -20 C point, adds a `wrdata` line after its transient, and runs ngspice there with the same models and settings. The waveform data stay in build/ and are never committed. The mismatch samples come from the sign-off run named by `DATASHEET_SAMPLES_RUN`, by default build/signoff/moucam, where `signoff run signoff/moucam.toml` writes. The script fails, naming the file, when a run folder, a figure line or a waveform column is missing or cannot be read.
 
-With 2 jobs, and other work sharing the machine, the 30 core runs took 26 to 60 s of ngspice analysis each and about 10 minutes in all, the energy run 421 s of analysis, the waveform run 30 s, and the whole target 16 minutes. signoff sim exits with an error when a row is missed, as the open search-energy row is at tt, so `make datasheet` reports that and goes on to the figures.
+With the sign-off run sharing the machine, the 30 core runs took 37 to 77 s of ngspice analysis each, the energy run 528 s of analysis and the waveform run 54 s. signoff sim exits with an error when a row is missed, as the open search-energy row is at tt, so `make datasheet` reports that and goes on to the figures.
