@@ -13,7 +13,7 @@ XN2 Y n VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88
 * extracted word at 10 to 90% of VDD (run build/run/b16_model_macro_fix1): SENB 2.35, MLRST
 * 1.30, MLRSTB 1.43 and SEN 3.78 fF, within 0.1 fF at every corner. Fifteen extracted cores in
 * their place, each mismatching at bit 0, made the search 4 to 14 ps slower at tt, ss_cold and
-* fs_cold, by their Miller charge, and took five times the CPU time.
+* fs_cold and took five times the CPU time (lab runs build/run/b16_core_15cores_klu, b16_core_15).
 .subckt bench_array_words MLRST MLRSTB SEN SENB VDD
 CMLRST MLRST 0 {15*1.30f + 15.8f}
 CMLRSTB MLRSTB 0 {15*1.43f + 15.8f}

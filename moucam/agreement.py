@@ -42,6 +42,16 @@ def core_deck(env, root, source=CORE_DECK):
     return "\n".join(out) + "\n"
 
 
+def read_figure(line, figures):
+    """Add a 'name = number' line to figures, failing on a garbled number."""
+    found = FIGURE_LINE.match(line)
+    if found:
+        try:
+            figures[found.group(1)] = float(found.group(2))
+        except ValueError:
+            raise blocks.BenchError(f"garbled figure line: {line}") from None
+
+
 def read_core(log):
     """Times of the core testbench in ns: the slower match, the far and the near mismatch."""
     searches = {}
@@ -56,12 +66,7 @@ def read_core(log):
             except ValueError:
                 raise blocks.BenchError(f"garbled search line: {line}") from None
             continue
-        found = FIGURE_LINE.match(line)
-        if found:
-            try:
-                figures[found.group(1)] = float(found.group(2))
-            except ValueError:
-                raise blocks.BenchError(f"garbled figure line: {line}") from None
+        read_figure(line, figures)
     missing = [str(k) for k in CASES if k not in searches]
     if missing:
         raise blocks.BenchError("the core testbench printed no search " + ", ".join(missing))
@@ -97,12 +102,7 @@ def read_macro(log):
             case = "match" if found.group(3) == "match" else "single"
             times[case] = max(times.get(case, 0.0), took)
             continue
-        found = FIGURE_LINE.match(line)
-        if found:
-            try:
-                figures[found.group(1)] = float(found.group(2))
-            except ValueError:
-                raise blocks.BenchError(f"garbled figure line: {line}") from None
+        read_figure(line, figures)
     for name in ("search_time_ns", "search_errors", "late_edges"):
         if name not in figures:
             raise blocks.BenchError(f"the macro testbench printed no {name}")

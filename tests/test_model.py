@@ -240,6 +240,10 @@ class MacroLog(unittest.TestCase):
         with self.assertRaises(blocks.BenchError):
             agreement.read_macro(text)
 
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(blocks.BenchError):
+            agreement.read_macro(MACRO_LOG.replace("late_edges = 0", "late_edges = 0.0.1"))
+
     def test_unknown_argument_is_refused(self):
         self.assertEqual(agreement.main(["--core"]), 2)
 

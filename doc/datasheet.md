@@ -75,12 +75,12 @@ Every operation (write, read or search) takes one 10 ns cycle. Times are from th
 | 6.0 | WL, WE and RWL fall, and Q is valid |
 | 10.0 | the next CLK edge brings the result of the search to ADDR, HIT and MULTI_HIT |
 
-MM of every word is final within 3.0 ns of SEARCH_EN crossing half VDD, before the next CLK edge. Through the macro testbench's driver SEARCH_EN crosses half VDD about 0.2 ns after its 3.0 ns source edge at ss_cold and fs_cold, so at the slowest points MM can still be moving at 6.0 ns.
+MM of every word is final within 3.0 ns of SEARCH_EN crossing half VDD, before the next CLK edge. Through the macro testbench's driver SEARCH_EN crosses half VDD about 0.2 ns after its 3.0 ns source edge at ss_cold and fs_cold, so at the slowest points MM can still be moving at 6.0 ns (lab copies of the core testbench with that driver, extracted core, run build/run/b16_lab3).
 
 These rules keep the macro correct and its energy low:
 
 - SEARCH_EN must fall before MLRST rises. If a reset overlaps SEARCH_EN, the words hold sensing off until MLRST falls and then search at once. The startup testbench covers that case.
-- MLRST must fall at least 0.5 ns before SEARCH_EN rises, counted between the source edges. The search times below assume that 0.5 ns and the core testbench's driver, one 1.2/0.6 um inverter from 80 ps source edges, with which MLRST crosses half VDD 0.26 ns (ss_cold) to 0.36 ns (fs_cold) before SEARCH_EN. With 1.0 ns between the edges the search is 12 ps faster at ss_cold, and with 0.25 ns it is 0.23 ns slower, because SENB's gate waits for MLRST to finish falling across the array (note on the search waiting for the MLRSTB line).
+- MLRST must fall at least 0.5 ns before SEARCH_EN rises, counted between the source edges. The search times below assume that 0.5 ns and the core testbench's driver, one 1.2/0.6 um inverter from 80 ps source edges, with which MLRST crosses half VDD 0.26 ns (ss_cold) to 0.36 ns (fs_cold) before SEARCH_EN. With 1.0 ns between the edges the search is 12 ps faster at ss_cold, and with 0.25 ns it is 0.23 ns slower, because SENB's gate waits for MLRST to finish falling across the array (lab copies of the core testbench, extracted core, run build/run/b16_lab_final).
 - SD changes only at the start of the cycle, and SL and SLB stay static between searches, so only the key bits that change draw search-line energy.
 - D changes only at 0 ns, while WL is low, which gives every write 4 ns of hold.
 - PRE_N is released only in write and read cycles. A bitline or read bitline left floating through a long run of searches drifts and draws current in the read sense.

@@ -46,13 +46,14 @@ At the datasheet's cycle MLRST crosses half VDD 0.26 ns (ss_cold) and 0.36 ns (f
 
 SEN carries about 80 fF in the array, sixteen pins of 3.78 fF and the wire, where the old testbenches had put 26.6 fF on it. A lab copy with SEN's first two-high stack at 3.6 um and the SEARCH_EN inverter before it doubled (run build/run/b16_probe_sen3) raised SEN at fs_cold 0.37 ns after SEARCH_EN instead of 0.94 ns, yet moved the search time by -16 ps there and +9 ps at ss_cold, because SEN only ends the d restore and opens the latch foot, long before either side trips.
 
-The startup testbench with the array's loads then failed at tt, ss_cold, sf_cold and fs_cold (a sign-off run of that version, stopped part way; its folder was reused). SEN was at 0.45 V 1 ns after SEARCH_EN at ss_cold, where the testbench wants it high, and in a reset that overlaps SEARCH_EN it stayed above 10% of VDD for more than the 0.5 ns that the testbench allows after MLRST rises. Three versions of SEN's stage were run on the startup testbench with probes (runs build/run/b16_t2_sprobe to b16_t5_sprobe):
+The startup testbench with the array's loads then failed at tt, ss_cold, sf_cold and fs_cold (a sign-off run of that version, stopped part way; its folder was reused). SEN was at 0.45 V 1 ns after SEARCH_EN at ss_cold, where the testbench wants it high, and in a reset that overlaps SEARCH_EN it stayed above 10% of VDD for more than the 0.5 ns that the testbench allows after MLRST rises. Four versions of SEN's stage were run on the startup testbench with probes, extracted core, (runs build/run/b16_t2_sprobe to b16_t5_sprobe):
 
 | SEN stage | SEN below 10% after MLRST rises in the overlap |
 |---|---|
 | NAND of SEARCH_EN and the MLRST copy, then a 2.4/1.2 um inverter | 0.72 ns (fs_cold), 0.95 ns (ss_cold) |
 | the same with a 1.8 um pull-down on MLRST, fighting the pull-up until the NAND turns it off | 0.40 to 0.54 ns, ss_cold failing |
-| the NAND driving a two-high 3.6 um PMOS stack whose other device MLRST gates, and a 3.6 um pull-down on MLRST (kept) | 0.13 to 0.40 ns at the five corners |
+| the NAND driving a two-high 3.6 um PMOS stack whose other device MLRST gates, and a 1.8 um pull-down on MLRST | 0.43 to 0.56 ns, ss_cold failing |
+| the same with a 3.6 um pull-down on MLRST (kept) | 0.13 to 0.40 ns at the five corners |
 
 With the kept stage the startup testbench counted no error at the five corners. MLRST now carries 7.2 um more gate in moucam_ctrl, and the search at ss_cold, -20 C took 2.497 ns against 2.478 ns with the first stage (core testbench, runs build/run/b16_t5_core and the stopped sign-off run).
 
