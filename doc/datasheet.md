@@ -112,7 +112,7 @@ The corners of the sign-off are tt (1.2 V, 27 C), ss_cold (ss, 1.0 V, -20 C), ff
 | Residual supply current of one word, 2 ns after its decision, worst of match and mismatch | at most 2 uA | 0.12 uA | ff_hot | extracted | b16_signoff, core testbench |
 | Self-disable holds: edges of SEARCH, SP or MISMATCH between the decision and the next reset | 0 | 0 at every corner | five corners | extracted | b16_signoff, core testbench |
 | Start-up with the sense latch set wrong, then a reset that overlaps SEARCH_EN | 0 errors | 0 at every corner | five corners | extracted | b16_signoff, startup testbench |
-| Wrong decisions on match and single-bit mismatch over 50 mismatch samples at each end | 0 | unmet: 0 of 50 samples at -20 C, 7 of 50 at 85 C (two matches decided late in each) | ss, 1.0 V, -20 C and 85 C | extracted | b16_signoff, core testbench |
+| Wrong decisions on match and single-bit mismatch over 50 mismatch samples at each end | 0 | unmet: 0 of 50 at -20 C in this run, with SP within 17 mV of the 500 mV point in the far-bit race, and a sample set with other seeds fails there; 7 of 50 at 85 C (two matches decided late in each) | ss, 1.0 V, -20 C and 85 C | extracted | b16_signoff, core testbench |
 | Cell write margin, mean less 4 sigma of 50 samples | at least 100 mV | 152 mV (ss), 117 mV (sf) | ss_cold, sf_cold | schematic | b16_signoff, cell_write testbench |
 | Lowest read-bitline level over 3 us of searches only | at least 1.19 V | 1.320 V | ff_hot | schematic | b16_signoff, rbl_idle testbench |
 | Read-sense supply current after 3 us of searches only | at most 1 uA | 0.015 uA | ff_hot | schematic | b16_signoff, rbl_idle testbench |
@@ -179,7 +179,7 @@ In the full match, ML rises towards its ceiling while SML stays within 20 mV of 
 
 ![Search time over the mismatch samples](datasheet_samples.png)
 
-The figure shows the search time of each of the 100 mismatch samples of the sign-off run (run build/run/b16_signoff, core testbench, ss, 1.0 V, 50 samples at -20 C and 50 at 85 C, extracted core), read from each sample's log. At -20 C every sample decided right, in 2.38 to 2.74 ns. At 85 C the search time runs from 2.57 to 2.99 ns, and seven samples decided both of their matches right but late, with MM settling 2.89 to 2.99 ns after SEARCH_EN. The testbench takes every decision as final at the 6.0 ns point of the cycle, which the SEARCH_EN driver's delay puts about 2.86 ns after the SEARCH_EN crossing, so each of those samples counts two wrong decisions and the row is unmet. The gap rows measure the margin between the match trip and the ML ceiling over the samples (3.4 sigma of the spread at ss, 1.0 V, 85 C and 1.5 sigma at sf, 1.0 V, 85 C).
+The figure shows the search time of each of the 100 mismatch samples of the sign-off run (run build/run/b16_signoff, core testbench, ss, 1.0 V, 50 samples at -20 C and 50 at 85 C, extracted core), read from each sample's log. At -20 C every sample decided right, in 2.38 to 2.74 ns, but SP came within 17 mV of the 500 mV point in the far-bit race (483 mV), and a set of 50 samples with other seeds has made a wrong decision there, so the row is unmet at both ends. At 85 C the search time runs from 2.57 to 2.99 ns, and seven samples decided both of their matches right but late, with MM settling 2.89 to 2.99 ns after SEARCH_EN. The testbench takes every decision as final at the 6.0 ns point of the cycle, which the SEARCH_EN driver's delay puts about 2.86 ns after the SEARCH_EN crossing, so each of those samples counts two wrong decisions. The gap rows measure the margin between the match trip and the ML ceiling over the samples (3.4 sigma of the spread at ss, 1.0 V, 85 C and 1.5 sigma at sf, 1.0 V, 85 C).
 
 ## Changes to the published technique
 

@@ -277,7 +277,7 @@ Every mean gap is above 0 mV, and the goal of 4 sigma is missed at sf, 1.0 V, 85
 
 ## What is not met on the drawn core
 
-The mismatch row misses by one sample of 100, and the two ways of winning it pull against each other. The hot match needs ML's ceiling well above V_D, and every step that lowers V_D or speeds ML (a stronger d sink, a wider MN1, a faster SP pull-up) raises SP in the cold far-bit race, which now has 44 mV to spare. The d sink's current falls as it warms, so V_D rises by about 65 mV from -20 C to 85 C at ss, while the ceiling rises less. A sink whose current holds or rises with temperature, for example a long device biased near its zero-temperature-coefficient point from a reference at the array edge, would widen the hot gap without touching the cold race, but it needs a bias line, which the core's port list does not have.
+In build/run/s9_mc the mismatch row missed by one sample of 100, and the two ways of winning it pull against each other. The hot match needs ML's ceiling well above V_D, and every step that lowers V_D or speeds ML (a stronger d sink, a wider MN1, a faster SP pull-up) raises SP in the cold far-bit race, which had 44 mV to spare in that run and 17 mV in the later sign-off run build/run/b16_signoff (note on the cold far-bit race). The d sink's current falls as it warms, so V_D rises by about 65 mV from -20 C to 85 C at ss, while the ceiling rises less. A sink whose current holds or rises with temperature, for example a long device biased near its zero-temperature-coefficient point from a reference at the array edge, would widen the hot gap without touching the cold race, but it needs a bias line, which the core's port list does not have.
 
 Search energy is 2865 fJ a search on the extracted core (energy testbench, tt, build/run/s9_energy), against 1792 fJ. The words take 1743 fJ, the SL drivers 544 fJ, the search control and its lines 356 fJ and the encoder's clock 222 fJ. Most of the rise over the schematic is wire that toggles in every word: MISMATCH (8.4 fF, up in fifteen of sixteen words), SEARCH (4.5 fF), KP (3.8 fF), SEN (3.3 fF) and the sense amplifier's share of ML and SML (14 fF at about 0.45 V). MISMATCH alone costs about 170 fJ a search, because it reaches from the hold stage at one end of the sense amplifier to MP1 at the other.
 
