@@ -148,7 +148,7 @@ The plan was reviewed before design work, by reading and hand calculation, and a
      - moucam_ctrl gives the SENB gate its own MLRSTB copy; testbenches load the control lines with fifteen words.
      - row model_agreement_macro against the whole macro
    * - 28
-     - ss, 1.0 V, -20 C samples: SP comes 17 mV short of the 500 mV point in the far-bit race, and a set with other seeds decides wrong.
+     - ss, 1.0 V, -20 C samples: SP peaks 17 mV short of 500 mV in the far-bit race (b16_signoff, extracted); a set with other seeds decides wrong.
      - major
      - None; the row stays open at both ends.
      - row mismatch_decisions

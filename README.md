@@ -75,7 +75,7 @@ Unless a row names another run, every figure below comes from the sign-off run `
 | Residual current 2 ns after the decision | 2 uA a word | 0.12 uA (ff_hot) | extracted | core, five corners |
 | Self-disable holds (no extra edge) | 0 edges | 0 at every corner | extracted | core, five corners |
 | Start-up with the latch set wrong | 0 errors | 0 at every corner | extracted | startup, five corners |
-| Wrong decisions over mismatch samples | 0 | unmet at -20 C: 0 of 50 here, SP 17 mV short of the 500 mV point, and a set with other seeds fails; 7 of 50 at 85 C (two late matches each), open | extracted | core, ss, 1.0 V, 50 samples at each end |
+| Wrong decisions over mismatch samples | 0 | unmet at -20 C: 0 of 50 in this run, SP 17 mV short of the 500 mV point, and a set with other seeds fails; 7 of 50 at 85 C (two late matches each), open | extracted | core, ss, 1.0 V, 50 samples at each end |
 | Cell write margin, mean less 4 sigma | 100 mV | 152 mV (ss_cold), 117 mV (sf_cold) | schematic | cell_write, 50 samples at each corner |
 | Read bitline after 3 us of searches | 1.19 V | 1.320 V (ff_hot) | schematic | rbl_idle, ff_hot |
 | Read-sense current after 3 us of searches | 1 uA | 0.015 uA (ff_hot) | schematic | rbl_idle, ff_hot |

@@ -4,7 +4,7 @@
 
 The datasheet, the README and the open list gave the mismatch row's -20 C end as 0 of 50 and explained the 85 C misses as right decisions that the testbench judges at its 6.0 ns point. Read that way, no sample decides wrong in the datasheet's 10 ns cycle and the row misses only because of where the testbench judges. That is not so at -20 C.
 
-In the sign-off run build/run/b16_signoff (core testbench, extracted core, ss, 1.0 V, -20 C, 50 mismatch samples) every sample decided right, but the worst sample's SP peaked at 483 mV in the far-bit mismatch, 17 mV short of the 500 mV point at which the testbench counts a wrong decision. The sizing run build/run/s9_mc, before the testbenches carried the array's control-line loads and before the SENB gate got its own MLRSTB copy, peaked at 456 mV.
+In the sign-off run build/run/b16_signoff (core testbench, extracted core, ss, 1.0 V, -20 C, 50 mismatch samples) every sample decided right, but the worst sample's SP peaked at 483 mV in the far-bit mismatch, 17 mV short of the 500 mV point at which the testbench counts a wrong decision. The sizing run build/run/s9_mc, also on the extracted core, before the testbenches carried the array's control-line loads and before the SENB gate got its own MLRSTB copy, peaked at 456 mV.
 
 Another set of 50 samples, with other seeds of the kit's mismatch models, was run on one word of the macro at ss, 1.0 V, -20 C, with the macro's own control block and the array's loads, and searched with single-bit mismatches at bits 0, 15 and 4. In one sample the bit-4 mismatch let SP cross half VDD before MISMATCH did, a wrong decision by the datasheet's rule, although MM still ended high. That run was read, not repeated here, so its figures are not given.
 
