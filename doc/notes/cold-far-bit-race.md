@@ -10,7 +10,7 @@ Another set of 50 samples, with other seeds of the kit's mismatch models, was ru
 
 ## Cause
 
-This is the far-bit race of the DMLSA sizing note (condition 2): in a single-bit mismatch SML follows ML through the closed switches, and KP has to fall through the MISMATCH inverter's trip before ML passes the match trip and SP rises. At ss, 1.0 V, -20 C the worst of the 50 samples came within 17 mV of the point, so another draw of 50 can lose the race. The core testbench mismatches bits 0 and 15 only, and in the failing sample a mid-word bit was the worst; why bit 4 was worse than bit 15 there has not been analysed.
+This is the far-bit race of the DMLSA sizing note (condition 2): in a single-bit mismatch SML follows ML through the one closed switch, and KP has to fall through the MISMATCH inverter's trip before ML passes the match trip and SP rises. At ss, 1.0 V, -20 C the worst of the 50 samples came within 17 mV of the point, so another draw of 50 can lose the race. The core testbench mismatches bits 0 and 15 only, and in the failing sample a mid-word bit was the worst; why bit 4 was worse than bit 15 there has not been analysed.
 
 ## Repair
 
